@@ -1,0 +1,283 @@
+# ==============================================================
+#  generate.py  Draws the LUGS cells into GDS with gdstk
+# ==============================================================
+
+import argparse
+import os
+import sys
+import tempfile
+
+import gdstk
+
+from lugs import template as t
+from lugs.rules import nm
+from lugs.recipes import RECIPES
+
+
+class RecipeError(ValueError):
+    pass
+
+
+class Drawing:
+    def __init__(self, name, width):
+        self.name, self.width = name, width
+        self.shapes = []
+        self.metal = []
+        self.labels = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise RecipeError(f"{self.name}: empty {layer} box ({x0}, {y0}, {x1}, {y1})")
+        self.shapes.append((layer, (x0, y0, x1, y1)))
+
+    def wire_box(self, net, x0, y0, x1, y1):
+        self.metal.append((net, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+
+# --------------------------------------------------------------
+#  Frame: boundary, rails, rings and wells
+# --------------------------------------------------------------
+
+def draw_frame(drawing, solid):
+    w, h = drawing.width, t.HEIGHT
+    half = t.RAIL_WIDTH // 2
+    drawing.box("prBoundary", 0, 0, w, h)
+    drawing.wire_box("VSS", 0, -half, w, half)
+    drawing.wire_box("VDD", 0, h - half, w, h + half)
+
+    drawing.box("Activ", 0, -t.RAIL_ACTIV, w, t.RAIL_ACTIV)
+    drawing.box("Activ", 0, h - t.RAIL_ACTIV, w, h + t.RAIL_ACTIV)
+    drawing.box("pSD", t.SIDE_PSD_OUTER, -t.RAIL_PSD, w - t.SIDE_PSD_OUTER, t.RAIL_PSD)
+    for x in range(t.SITE_WIDTH // 2, w, t.SITE_WIDTH):
+        for y in (0, h):
+            drawing.box("Cont", x - t.CONTACT // 2, y - t.CONTACT // 2, x + t.CONTACT // 2, y + t.CONTACT // 2)
+
+    if solid:
+        drawing.box("Activ", 0, 0, w, t.PTAP_MID[1])
+        drawing.box("Activ", 0, t.NTAP_MID[0], w, h)
+        drawing.box("pSD", t.SIDE_PSD_OUTER, 0, w - t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[1])
+    else:
+        drawing.box("Activ", 0, t.PTAP_MID[0], w, t.PTAP_MID[1])
+        drawing.box("Activ", 0, t.NTAP_MID[0], w, t.NTAP_MID[1])
+        drawing.box("pSD", t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[0], w - t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[1])
+        for x0, x1 in ((0, t.STRIP), (w - t.STRIP, w)):
+            drawing.box("Activ", x0, 0, x1, t.PTAP_MID[1])
+            drawing.box("Activ", x0, t.NTAP_MID[0], x1, h)
+        drawing.box("pSD", t.SIDE_PSD_OUTER, 0, t.SIDE_PSD_INNER, t.PTAP_MID_PSD[1])
+        drawing.box("pSD", w - t.SIDE_PSD_INNER, 0, w - t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[1])
+    drawing.box("NWell", -t.NWELL_SIDE, t.NWELL_EDGE, w + t.NWELL_SIDE, t.NWELL_TOP)
+
+
+# --------------------------------------------------------------
+#  Finger rows
+# --------------------------------------------------------------
+
+def contact_stack(lo, hi):
+    count = (hi - lo - t.CONTACT) // t.CONTACT_PITCH + 1
+    if count < 1:
+        return []
+    span = count * t.CONTACT + (count - 1) * t.CONTACT_SPACE
+    first = lo + (hi - lo - span) // 2 // 5 * 5
+    return [first + i * t.CONTACT_PITCH for i in range(count)]
+
+
+def draw_row(drawing, recipe, row, kind):
+    name = recipe.name
+    if len(row.gates) != len(row.nets) - 1:
+        raise RecipeError(f"{name}: {kind} row has {len(row.nets)} diffusion nets for {len(row.gates)} gates")
+    limit = t.NMOS_WIDTH_MAX if kind == "nmos" else t.PMOS_WIDTH_MAX
+    if not 0 < row.width <= limit:
+        raise RecipeError(f"{name}: {kind} width {row.width} nm does not fit the template (at most {limit} nm)")
+    if row.width % 5:
+        raise RecipeError(f"{name}: {kind} width {row.width} nm is off the 5 nm grid")
+
+    x0 = recipe.start
+    x1 = recipe.column(len(row.nets) - 1) + t.COLUMN_END
+    if x0 < t.DEVICE_EDGE or x1 > drawing.width - t.DEVICE_EDGE:
+        raise RecipeError(f"{name}: {kind} diffusion {x0}..{x1} nm leaves the device area "
+                          f"{t.DEVICE_EDGE}..{drawing.width - t.DEVICE_EDGE} nm")
+    if kind == "nmos":
+        y0, y1 = t.NMOS_BOTTOM, t.NMOS_BOTTOM + row.width
+        pad, pad_poly = t.NMOS_PAD, t.NMOS_PAD_POLY
+        lo, hi = y0 + t.COLUMN_END - t.CONTACT // 2, min(y1 - (t.COLUMN_END - t.CONTACT // 2), t.NMOS_CONTACT_TOP)
+    else:
+        y0, y1 = t.PMOS_BOTTOM, t.PMOS_BOTTOM + row.width
+        pad, pad_poly = t.PMOS_PAD, t.PMOS_PAD_POLY
+        lo, hi = max(y0 + t.COLUMN_END - t.CONTACT // 2, t.PMOS_CONTACT_BOTTOM), y1 - (t.COLUMN_END - t.CONTACT // 2)
+    drawing.box("Activ", x0, y0, x1, y1)
+    ends = {}
+
+    for index, net in enumerate(row.nets):
+        if net in row.bare:
+            continue
+        x = recipe.column(index)
+        column_lo, column_hi = lo, hi
+        if index in row.lift:
+            if kind == "nmos":
+                column_hi = min(hi, row.lift[index])
+            else:
+                column_lo = max(lo, row.lift[index])
+        stack = contact_stack(column_lo, column_hi)
+        if (kind == "nmos" and net == "VDD") or (kind == "pmos" and net == "VSS"):
+            raise RecipeError(f"{name}: {net} in the {kind} row")
+        rail = net in ("VSS", "VDD")
+        if len(stack) < (1 if rail else 2):
+            raise RecipeError(f"{name}: {kind} column {index} ({net}) holds {len(stack)} contacts; "
+                              f"the finger is too narrow for the template")
+        for y in stack:
+            drawing.box("Cont", x - t.CONTACT // 2, y, x + t.CONTACT // 2, y + t.CONTACT)
+        bottom, top = stack[0] - t.WIRE_END + t.CONTACT // 2, stack[-1] + t.CONTACT // 2 + t.WIRE_END
+        if net == "VSS":
+            bottom = 0
+        elif net == "VDD":
+            top = t.HEIGHT
+        drawing.wire_box(net, x - t.WIRE // 2, bottom, x + t.WIRE // 2, top)
+        ends[x] = stack[-1] + t.CONTACT // 2 if kind == "nmos" else stack[0] + t.CONTACT // 2
+
+    for index, net in enumerate(row.gates):
+        left = recipe.column(index) + t.GATE_OFFSET
+        right = left + t.GATE_LENGTH
+        if net not in recipe.pads:
+            raise RecipeError(f"{name}: gate {net} of the {kind} row has no pad")
+        x = recipe.pads[net]
+        pad_left, pad_right = x - t.PAD_POLY // 2, x + t.PAD_POLY // 2
+        inner = t.STRIP + nm("Gat.d")
+        if pad_left < inner or pad_right > drawing.width - inner:
+            raise RecipeError(f"{name}: pad of {net} at {x} nm is too close to a side strip")
+        if kind == "nmos":
+            drawing.box("GatPoly", left, y0 - nm("Gat.c"), right, pad_poly[1])
+        else:
+            drawing.box("GatPoly", left, pad_poly[0], right, y1 + nm("Gat.c"))
+        drawing.box("GatPoly", min(left, pad_left), pad_poly[0], max(right, pad_right), pad_poly[1])
+        drawing.box("Cont", x - t.CONTACT // 2, pad[0], x + t.CONTACT // 2, pad[1])
+    return ends
+
+
+# --------------------------------------------------------------
+#  Metal1 wires
+# --------------------------------------------------------------
+
+def resolve(point, ends):
+    x, y = point
+    if y == "npad":
+        return x, (t.NMOS_PAD[0] + t.NMOS_PAD[1]) // 2
+    if y == "ppad":
+        return x, (t.PMOS_PAD[0] + t.PMOS_PAD[1]) // 2
+    if y in ("N", "P"):
+        return x, ends[y][x]
+    return x, y
+
+
+def draw_wire(drawing, net, points):
+    half = t.WIRE // 2
+    for index, ((xa, ya), (xb, yb)) in enumerate(zip(points, points[1:])):
+        if xa != xb and ya != yb:
+            raise RecipeError(f"{drawing.name}: wire of {net} bends off the axes")
+        first, last = index == 0, index == len(points) - 2
+        start = t.WIRE_END if first else half
+        stop = t.WIRE_END if last else half
+        if xa == xb:
+            sign = 1 if yb >= ya else -1
+            drawing.wire_box(net, xa - half, ya - sign * start, xa + half, yb + sign * stop)
+        else:
+            sign = 1 if xb >= xa else -1
+            drawing.wire_box(net, xa - sign * start, ya - half, xb + sign * stop, ya + half)
+
+
+# --------------------------------------------------------------
+#  Cell
+# --------------------------------------------------------------
+
+def draw(recipe):
+    drawing = Drawing(recipe.name, recipe.sites * t.SITE_WIDTH)
+    draw_frame(drawing, recipe.solid)
+    if not recipe.solid:
+        ends = {"N": draw_row(drawing, recipe, recipe.nmos, "nmos"),
+                "P": draw_row(drawing, recipe, recipe.pmos, "pmos")}
+        drawing.box("pSD", t.PMOS_PSD_EDGE, t.PMOS_PSD[0], drawing.width - t.PMOS_PSD_EDGE, t.PMOS_PSD[1])
+        for net, points in recipe.wires:
+            try:
+                draw_wire(drawing, net, [resolve(point, ends) for point in points])
+            except KeyError as error:
+                raise RecipeError(f"{recipe.name}: wire of {net} starts at no contact column {error}") from None
+    pins = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
+    for net in sorted(pins):
+        boxes = [box for name, box in drawing.metal if name == net]
+        if not boxes:
+            raise RecipeError(f"{recipe.name}: pin {net} has no Metal1")
+        x0, y0, x1, y1 = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
+        drawing.labels.append((net, ((x0 + x1) // 2, (y0 + y1) // 2)))
+    return drawing
+
+
+def to_cell(drawing, pins):
+    cell = gdstk.Cell(drawing.name)
+    um = 1e-3
+    by_layer = {}
+    for layer, (x0, y0, x1, y1) in drawing.shapes:
+        by_layer.setdefault(layer, []).append(gdstk.rectangle((x0 * um, y0 * um), (x1 * um, y1 * um)))
+    for layer, polygons in sorted(by_layer.items()):
+        number, datatype = t.LAYERS[layer]
+        merged = polygons if layer == "Cont" else gdstk.boolean(polygons, [], "or", precision=1e-4)
+        for polygon in merged:
+            cell.add(gdstk.Polygon(polygon.points, layer=number, datatype=datatype))
+
+    nets = {}
+    for net, (x0, y0, x1, y1) in drawing.metal:
+        nets.setdefault(net, []).append(gdstk.rectangle((x0 * um, y0 * um), (x1 * um, y1 * um)))
+    metal, pin = t.LAYERS["Metal1"], t.LAYERS["Metal1.pin"]
+    for net, polygons in sorted(nets.items()):
+        for polygon in gdstk.boolean(polygons, [], "or", precision=1e-4):
+            cell.add(gdstk.Polygon(polygon.points, layer=metal[0], datatype=metal[1]))
+            if net in pins:
+                cell.add(gdstk.Polygon(polygon.points, layer=pin[0], datatype=pin[1]))
+    text = t.LAYERS["Metal1.text"]
+    for net, (x, y) in drawing.labels:
+        cell.add(gdstk.Label(net, (x * um, y * um), layer=text[0], texttype=text[1]))
+    return cell
+
+
+def build(names):
+    unknown = [name for name in names if name not in RECIPES]
+    if unknown:
+        raise RecipeError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(RECIPES)}")
+    cells = {}
+    for name in names:
+        recipe = RECIPES[name]
+        cells[name] = to_cell(draw(recipe), set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"})
+    return cells
+
+
+def write(cell_list, path):
+    library = gdstk.Library("LUGS", unit=1e-6, precision=1e-9)
+    for cell in cell_list:
+        library.add(cell)
+    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=os.path.dirname(path))
+    os.close(handle)
+    library.write_gds(temporary)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lugs.generate")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    names = args.cells or list(RECIPES)
+    try:
+        cells = build(names)
+    except RecipeError as error:
+        print(f"generate: {error}", file=sys.stderr)
+        return 2
+    os.makedirs(args.out, exist_ok=True)
+    for name, cell in cells.items():
+        write([cell], os.path.join(args.out, f"{name}.gds"))
+        print(f"generate: wrote {args.out}/{name}.gds")
+    if not args.cells:
+        write(list(cells.values()), os.path.join(args.out, "lugs.gds"))
+        print(f"generate: wrote {args.out}/lugs.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+# ==============================================================
+#  recipes.py  Cell recipes of the LUGS central cells
+# ==============================================================
+
+from dataclasses import dataclass, field
+
+from lugs.template import COLUMN_END, COLUMN_PITCH, JOG_LOW, WIRE, WIRE_SPACE, metal2_track
+
+# Centre distance of two Metal1 wires at minimum space
+CLEAR = WIRE + WIRE_SPACE
+
+
+@dataclass
+class Row:
+    width: int
+    nets:  list
+    gates: list
+    bare:  tuple = ()
+    lift:  dict = field(default_factory=dict)
+
+
+@dataclass
+class Recipe:
+    name:      str
+    sites:     int
+    start:     int = 0
+    nmos:      Row = None
+    pmos:      Row = None
+    pads:      dict = field(default_factory=dict)
+    wires:     list = field(default_factory=list)
+    inputs:    tuple = ()
+    outputs:   tuple = ()
+    nodes:     dict = field(default_factory=dict)
+    logic:     list = field(default_factory=list)
+    solid:     bool = False
+    sizing:    str = ""
+
+    def column(self, index):
+        return self.start + COLUMN_END + index * COLUMN_PITCH
+
+
+def strap(net, x):
+    return (net, [(x, "npad"), (x, "ppad")])
+
+
+# --------------------------------------------------------------
+#  lugs_inv_1
+# --------------------------------------------------------------
+
+def inverter():
+    recipe = Recipe("lugs_inv_1", sites=4, start=540,
+                    inputs=("A",), outputs=("Y",), nodes={"Y": "output"},
+                    logic=[("not", "Y", "A")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit inverter's, until the sizing study")
+    recipe.nmos = Row(740,  ["VSS", "Y"], ["A"])
+    recipe.pmos = Row(1120, ["VDD", "Y"], ["A"])
+    y = recipe.column(1)
+    recipe.pads = {"A": metal2_track(1)}
+    recipe.wires = [strap("A", metal2_track(1)),
+                    ("Y", [(y, "N"), (y, "P")])]
+    return recipe
+
+
+# --------------------------------------------------------------
+#  lugs_nand2_1
+# --------------------------------------------------------------
+
+def nand2():
+    recipe = Recipe("lugs_nand2_1", sites=5, start=520,
+                    inputs=("A", "B"), outputs=("Y",), nodes={"Y": "output"},
+                    logic=[("nand", "Y", "A", "B")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's, until the sizing study")
+    recipe.nmos = Row(740,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
+    recipe.pmos = Row(1120, ["VDD", "Y", "VDD"], ["B", "A"])
+    c1, c2 = recipe.column(1), recipe.column(2)
+    a = c2 + CLEAR
+    recipe.pads = {"B": metal2_track(1), "A": a}
+    recipe.wires = [strap("B", metal2_track(1)), strap("A", a),
+                    ("Y", [(c2, "N"), (c2, JOG_LOW), (c1, JOG_LOW), (c1, "P")])]
+    return recipe
+
+
+# --------------------------------------------------------------
+#  lugs_aoi21_1
+# --------------------------------------------------------------
+
+def aoi21():
+    recipe = Recipe("lugs_aoi21_1", sites=6, start=560,
+                    inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "output"},
+                    logic=[("and", "both", "A1", "A2"), ("nor", "Y", "both", "B")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's, until the sizing study")
+    recipe.nmos = Row(740,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))
+    recipe.pmos = Row(1120, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: 3410})
+    c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)
+    b, a1 = c0 - CLEAR, c1 + CLEAR
+    recipe.pads = {"B": b, "A1": a1, "A2": c3}
+    recipe.wires = [strap("B", b), strap("A1", a1), strap("A2", c3),
+                    ("Y",  [(c1, "N"), (c1, JOG_LOW), (c0, JOG_LOW), (c0, "P")]),
+                    ("n2", [(c1, 3100), (c3, 3100)])]
+    return recipe
+
+
+# --------------------------------------------------------------
+#  lugs_tie
+# --------------------------------------------------------------
+
+def tie():
+    recipe = Recipe("lugs_tie", sites=4, start=540,
+                    outputs=("HI", "LO"), nodes={"HI": "high", "LO": "low"},
+                    logic=[("buf", "HI", "1'b1"), ("buf", "LO", "1'b0")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the inverter's fingers, near the kit ties' output devices")
+    recipe.nmos = Row(740,  ["LO", "VSS"], ["HI"])
+    recipe.pmos = Row(1120, ["VDD", "HI"], ["LO"])
+    c0, c1 = recipe.column(0), recipe.column(1)
+    recipe.pads = {"HI": c1, "LO": c0}
+    recipe.wires = [("LO", [(c0, "N"), (c0, "ppad")]),
+                    ("HI", [(c1, "P"), (c1, "npad")])]
+    return recipe
+
+
+# --------------------------------------------------------------
+#  lugs_fill
+# --------------------------------------------------------------
+
+def fill():
+    return Recipe("lugs_fill", sites=1, solid=True,
+                  sizing="no devices; one site of solid tap")
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill())}

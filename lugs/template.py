@@ -1,0 +1,148 @@
+# ==============================================================
+#  template.py  LUGS 12-track cell template from the rule table
+# ==============================================================
+
+from lugs.rules import nm
+
+# --------------------------------------------------------------
+#  Kit layers
+# --------------------------------------------------------------
+
+LAYERS = {
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text":(8, 25),
+    "pSD":        (14, 0),
+    "NWell":      (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# --------------------------------------------------------------
+#  Fixed values of the library
+# --------------------------------------------------------------
+# Positions are integer nanometres, cell origin at the bottom
+# left corner of the boundary.
+
+TRACK_M1       = 420
+TRACKS         = 12
+HEIGHT         = TRACKS * TRACK_M1
+SITE_NAME      = "lugs_site"
+SITE_WIDTH     = 480
+TRACK_M1_START = 210
+TRACK_M2       = 480
+TRACK_M2_START = 240
+S_MIN          = 1000
+
+# Rails match the kit's 0.44 um Metal1 rails, so that the kit's
+# follow-pin width serves both libraries.
+RAIL_WIDTH     = 440
+
+# The widest NMOS finger sets the mid strips; the PMOS takes the
+# rest of the height budget.
+NMOS_WIDTH_MAX = 780
+
+
+def metal1_track(k):
+    return TRACK_M1_START + TRACK_M1 * k
+
+
+def metal2_track(k):
+    return TRACK_M2_START + TRACK_M2 * k
+
+
+# --------------------------------------------------------------
+#  Bands across the height
+# --------------------------------------------------------------
+
+CONTACT        = nm("Cnt.a")
+CONTACT_SPACE  = nm("Cnt.b")
+CONTACT_PITCH  = CONTACT + CONTACT_SPACE
+GATE_LENGTH    = nm("Gat.a")
+
+# Contacted gate band: Activ to pad contact, the contact, poly
+# around it and poly to the next Activ.
+GATE_BAND      = nm("Cnt.e") + CONTACT + nm("Cnt.d") + nm("Gat.d")
+
+RAIL_ACTIV     = max(nm("Act.a"), CONTACT // 2 + nm("Cnt.c"))
+RAIL_PSD       = RAIL_ACTIV + nm("pSD.c1")
+STRIP          = nm("Act.a")
+
+NMOS_BOTTOM    = RAIL_PSD + nm("pSD.j")
+NMOS_TOP_MAX   = NMOS_BOTTOM + NMOS_WIDTH_MAX
+PTAP_MID       = (NMOS_TOP_MAX + GATE_BAND, NMOS_TOP_MAX + GATE_BAND + STRIP)
+PTAP_MID_PSD   = (PTAP_MID[0] - (nm("pSD.a") - STRIP) // 2,
+                  PTAP_MID[1] + (nm("pSD.a") - STRIP) // 2)
+NWELL_EDGE     = PTAP_MID[1] + nm("NW.f")
+NTAP_MID       = (NWELL_EDGE + nm("NW.e"), NWELL_EDGE + nm("NW.e") + STRIP)
+PMOS_BOTTOM    = NTAP_MID[1] + GATE_BAND
+VDD_STRIP      = HEIGHT - RAIL_ACTIV
+PMOS_TOP_MAX   = VDD_STRIP - nm("pSD.d1") - nm("pSD.i")
+PMOS_WIDTH_MAX = PMOS_TOP_MAX - PMOS_BOTTOM
+
+PMOS_PSD       = (NTAP_MID[1] + nm("pSD.d1"), VDD_STRIP - nm("pSD.d1"))
+NWELL_TOP      = HEIGHT + RAIL_ACTIV + nm("NW.e")
+
+# --------------------------------------------------------------
+#  Gate pads
+# --------------------------------------------------------------
+# Each row's gate contacts sit in one band facing the middle of
+# the cell; straps between the two bands are the input pins.
+
+NMOS_PAD       = (PTAP_MID[0] - nm("Gat.d") - nm("Cnt.d") - CONTACT,
+                  PTAP_MID[0] - nm("Gat.d") - nm("Cnt.d"))
+PMOS_PAD       = (NTAP_MID[1] + nm("Gat.d") + nm("Cnt.d"),
+                  NTAP_MID[1] + nm("Gat.d") + nm("Cnt.d") + CONTACT)
+NMOS_PAD_POLY  = (NMOS_PAD[0] - nm("Cnt.d"), NMOS_PAD[1] + nm("Cnt.d"))
+PMOS_PAD_POLY  = (PMOS_PAD[0] - nm("Cnt.d"), PMOS_PAD[1] + nm("Cnt.d"))
+PAD_POLY       = CONTACT + 2 * nm("Cnt.d")
+
+WIRE           = nm("M1.a")
+WIRE_SPACE     = nm("M1.b")
+WIRE_END       = CONTACT // 2 + nm("M1.c1")
+WIRE_MIN_SPAN  = -(-nm("M1.d") // (WIRE * 5)) * 5
+
+# Diffusion contacts stop short of the pad band so that a contact
+# bar under a pad keeps Metal1 spacing to the pad's strap.
+NMOS_CONTACT_TOP    = NMOS_PAD[0] - nm("M1.c1") - WIRE_SPACE - nm("M1.c1")
+PMOS_CONTACT_BOTTOM = PMOS_PAD[1] + nm("M1.c1") + WIRE_SPACE + nm("M1.c1")
+
+# --------------------------------------------------------------
+#  Bands across the width
+# --------------------------------------------------------------
+
+SIDE_PSD_INNER = nm("pSD.a")
+SIDE_PSD_OUTER = -nm("pSD.c1")
+NMOS_EDGE_MIN  = SIDE_PSD_INNER + nm("pSD.d")
+PMOS_PSD_EDGE  = STRIP + nm("pSD.d1")
+PMOS_EDGE_MIN  = PMOS_PSD_EDGE + nm("pSD.c")
+DEVICE_EDGE    = max(NMOS_EDGE_MIN, PMOS_EDGE_MIN)
+NWELL_SIDE     = nm("NW.e")
+
+# Column pitch along a finger row: contact, two contact-to-gate
+# spaces and the gate.
+COLUMN_END     = nm("Cnt.c") + CONTACT // 2
+COLUMN_PITCH   = CONTACT + 2 * nm("Cnt.f") + GATE_LENGTH
+GATE_OFFSET    = CONTACT // 2 + nm("Cnt.f")
+
+# Channel tracks free for Metal1 jogs between the pad bands.
+JOG_LOW        = metal1_track(4)
+JOG_HIGH       = metal1_track(5)
+
+
+def height_budget():
+    """Fixed bands of architecture 2.3, bottom to top, without the two fingers."""
+    return [
+        ("bottom ptap strip, inside the cell", RAIL_ACTIV),
+        ("ptap pSD to NMOS gate",              nm("pSD.c1") + nm("pSD.j")),
+        ("gate contact band above NMOS",       GATE_BAND),
+        ("mid ptap strip",                     STRIP),
+        ("ptap to NWell edge",                 nm("NW.f")),
+        ("NWell edge to mid ntap strip",       nm("NW.e")),
+        ("mid ntap strip",                     STRIP),
+        ("gate contact band below PMOS",       GATE_BAND),
+        ("PMOS gate to top ntap strip",        nm("pSD.i") + nm("pSD.d1")),
+        ("top ntap strip, inside the cell",    RAIL_ACTIV),
+    ]

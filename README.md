@@ -1,0 +1,50 @@
+# LUGS: Low-Upset Guarded Standard cells
+
+## 1 Design
+
+LUGS is a standard-cell library for the IHP SG13G2 process at 1.2 V, built on
+sg13_lv_nmos and sg13_lv_pmos devices only. Every cell sits on one 12-track
+template, 5.04 um high on a 0.48 um site (`lugs_site`). A ptap1 ring encloses
+the NMOS devices and an ntap1 ring encloses the PMOS devices. The rings are
+shared by abutment, so a placed row is tapped everywhere without tap cells.
+The rings and the template keep the diffusions of opposite-sense nodes apart.
+
+Every polygon is drawn by a gdstk generator from one rule table
+(`lugs/rules.py`) and one template (`lugs/template.py`). No kit cell is copied,
+and every gate is a rectangle.
+
+## 2 Cells
+
+The cells drawn so far are listed in the following table.
+
+| cell         | function                  | sites |
+|--------------|---------------------------|-------|
+| lugs_inv_1   | Y = !A                    | 4     |
+| lugs_nand2_1 | Y = !(A & B)              | 5     |
+| lugs_aoi21_1 | Y = !((A1 & A2) \| B)     | 6     |
+| lugs_tie     | HI = 1, LO = 0            | 4     |
+| lugs_fill    | none, one site of solid tap | 1   |
+
+The cells of the first release that are not drawn yet stand in
+`signoff/pending`, with every check that is not met yet.
+
+## 3 Commands
+
+The library is built and signed off with one command, and the tests run with
+another.
+
+| command     | does                                                        |
+|-------------|-------------------------------------------------------------|
+| `make`      | builds GDS, LEF and Verilog in build/ and runs sign-off      |
+| `make test` | runs the project's tests                                     |
+
+`make cells` builds the views alone. The project needs the `signoff` command,
+which judges what the project has built and builds nothing. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
+
+## 4 Tools
+
+The build uses Python 3 with gdstk and klayout (`requirements.txt`), the kit
+under `$PDK_ROOT`, and the `signoff` command with KLayout, Magic, Netgen and
+ngspice. `.ci/run` installs what is missing and runs the tests and sign-off.

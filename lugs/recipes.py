@@ -49,7 +49,7 @@ def strap(net, x):
 
 def inverter():
     recipe = Recipe("lugs_inv_1", sites=4, start=540,
-                    inputs=("A",), outputs=("Y",), nodes={"Y": "output"},
+                    inputs=("A",), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("not", "Y", "A")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit inverter's, until the sizing study")
     recipe.nmos = Row(740,  ["VSS", "Y"], ["A"])
@@ -67,7 +67,7 @@ def inverter():
 
 def nand2():
     recipe = Recipe("lugs_nand2_1", sites=5, start=520,
-                    inputs=("A", "B"), outputs=("Y",), nodes={"Y": "output"},
+                    inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("nand", "Y", "A", "B")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's, until the sizing study")
     recipe.nmos = Row(740,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
@@ -86,7 +86,7 @@ def nand2():
 
 def aoi21():
     recipe = Recipe("lugs_aoi21_1", sites=6, start=560,
-                    inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "output"},
+                    inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("and", "both", "A1", "A2"), ("nor", "Y", "both", "B")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's, until the sizing study")
     recipe.nmos = Row(740,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))

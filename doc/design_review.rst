@@ -1,0 +1,111 @@
+.. ==============================================================
+..  design_review.rst  Findings of the plan review and their cover
+.. ==============================================================
+
+=============================
+LUGS design review findings
+=============================
+
+1 Scope
+=======
+
+This table answers the findings DR-1 to DR-11 of the architecture review of
+the LUGS plan. Each row names the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose part is
+built later names the build order step that will cover it. The commands are
+those of the repository, run from its root.
+
+2 Findings
+==========
+
+The findings and their cover are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Half-width side strips (0.075 um of Activ, 0.135 um of pSD) fail
+       Act.a and pSD.a in a cell alone and at every row end.
+     - blocks the library
+     - Each cell draws a full 0.15 um side strip inside each edge, with a
+       pSD band reaching 0.31 um into the cell on the ptap legs. The first
+       device diffusion starts 0.49 um in, so lugs_inv_1 is four sites.
+       lugs_fill is one site of solid tap.
+     - ``tests/test_drc_alone.py``: one run of the kit's DRC on every cell
+       placed alone and on two rows that start and end on each cell kind,
+       which must give no marker, and a geometry test of lugs_fill alone.
+       signoff's drc judges every cell alone. signoff's routed check on the
+       block's row ends comes with build order step 3.
+   * - DR-2
+     - The stock flow's resizer and clock-tree steps stop with no buffer.
+     - blocks the library
+     - The block is placed and routed by the project's own OpenROAD script.
+     - Not built yet. The order-1 block run and signoff's routed check come
+       with build order step 3.
+   * - DR-3
+     - The SEC-DED block places no lugs_tie, and ABC may leave out
+       lugs_aoi21_1.
+     - blocks the library
+     - A constant output field, a cell-usage check before placement, and
+       explicit instances of cells that ABC never chooses.
+     - Not built yet. The cell-usage check and its case netlist come with
+       build order step 3.
+   * - DR-4
+     - Global density markers cover every rule probe.
+     - blocks requirement 1
+     - The probes run with --no_density and are judged by their own rule's
+       markers inside their own window.
+     - Not built yet. The probe test comes with the rule probes of build
+       order step 1, listed in signoff/pending as plan:check:rule_probes.
+   * - DR-5
+     - A generator that refuses a bad cell hides the planted fault.
+     - breaks a requirement
+     - The generator never refuses geometry that the template allows, and
+       the ring and spacing checks run as a later step.
+     - The generator is built this way (``lugs/generate.py`` refuses only a
+       recipe that does not fit the template). The checks and their faults
+       are listed in signoff/pending as plan items of build order step 1.
+   * - DR-6
+     - A cell without rings has untied bodies and cannot be extracted.
+     - breaks requirement 5
+     - The unringed build keeps the contacted rail strips.
+     - Not built yet. The study run of build order step 4 extracts every
+       unringed central cell.
+   * - DR-7
+     - The energy hand check misses by a factor of 2 to 4.
+     - breaks a requirement
+     - E_rise is supply energy less C_L * VDD^2, E_fall is supply energy,
+       and the hand check doubles the load.
+     - Not built yet. The hand-check test on lugs_inv_1 comes with build
+       order step 4.
+   * - DR-8
+     - 7 x 7 flip-flop constraint tables overrun the characterisation
+       budget.
+     - breaks the CI limit
+     - 4 x 4 constraint tables and bisection inside one ngspice process.
+     - Not built yet. The step times in doc/ci_budget.rst cover it once
+       lugs_dfrbp_1 is characterised (build order step 6).
+   * - DR-9
+     - Faults and benches overrun the sign-off budget.
+     - breaks the CI limit
+     - One budget line per fault and bench, and generator faults that
+       rebuild only the patched cell.
+     - ``python3 -m lugs.generate CELL`` rebuilds that cell alone
+       (``tests/test_generate.py``). The faults come with build order
+       step 1, and their times go into doc/ci_budget.rst.
+   * - DR-10
+     - The platform's 0.42 um Metal2 pitch meets a pin only every 3.36 um.
+     - degrades routing
+     - Tracks from the template.
+     - Not built yet. signoff's routed check comes with build order step 3.
+   * - DR-11
+     - The kit Liberty's 16 % difference was attributed to the wrong figure.
+     - text
+     - Corrected in section 9.2 of the architecture.
+     - No test. It is a correction of the text.

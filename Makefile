@@ -4,32 +4,55 @@
 
 PYTHON  ?= python3
 CELLS   ?=
+WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
+DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 
-.PHONY: all cells gds lef verilog signoff test clean
+.PHONY: all cells gds geometry lef extract lib verilog corners probes signoff test clean
 
-all: cells signoff
+all: cells lib verilog signoff
 
 # --------------------------------------------------------------
-#  Views
+#  Layout views
 # --------------------------------------------------------------
 
-cells: gds lef verilog
+cells: gds geometry lef
 
 gds:
 	$(PYTHON) -m lugs.generate $(CELLS)
 
+# The generator always writes; the geometry checks fail the build.
+geometry: gds
+	$(PYTHON) -m lugs.geometry $(CELLS)
+
 lef: gds
 	$(PYTHON) -m lugs.lef $(CELLS)
 
-verilog:
-	$(PYTHON) -m lugs.verilog $(CELLS)
-
 # --------------------------------------------------------------
-#  Sign-off and tests
+#  Characterisation and timing views
 # --------------------------------------------------------------
 
-signoff: cells
+extract: gds
+	signoff extract $(CONFIG) $(DRAWN)
+
+lib: extract
+	$(PYTHON) -m lugs.char --workers $(WORKERS)
+
+verilog: lib
+	$(PYTHON) -m lugs.verilog
+
+# The fast corner goes to its own folder, outside the committed views.
+corners: extract
+	$(PYTHON) -m lugs.char --workers $(WORKERS) --corner fast_1p32V_m40C --out build/corners
+
+# --------------------------------------------------------------
+#  Checks, sign-off and tests
+# --------------------------------------------------------------
+
+probes:
+	$(PYTHON) -m lugs.probes
+
+signoff: cells lib verilog
 	signoff run $(CONFIG)
 
 test:

@@ -61,16 +61,18 @@ The findings and their cover are given in the following table.
      - blocks requirement 1
      - The probes run with --no_density and are judged by their own rule's
        markers inside their own window.
-     - Not built yet. The probe test comes with the rule probes of build
-       order step 1, listed in signoff/pending as plan:check:rule_probes.
+     - ``python3 -m lugs.probes`` runs one DRC on all probes, and
+       ``tests/test_probes.py`` holds the judge's own cases and that run.
+       The fault rule_value_lowered must make the probe fail.
    * - DR-5
      - A generator that refuses a bad cell hides the planted fault.
      - breaks a requirement
      - The generator never refuses geometry that the template allows, and
        the ring and spacing checks run as a later step.
-     - The generator is built this way (``lugs/generate.py`` refuses only a
-       recipe that does not fit the template). The checks and their faults
-       are listed in signoff/pending as plan items of build order step 1.
+     - ``python3 -m lugs.geometry`` runs after the generator in
+       ``make cells``, with ``tests/test_rings.py`` and
+       ``tests/test_spacing.py``. The faults ring_segment_opened and
+       nodes_under_s_min reach it through a generator patch.
    * - DR-6
      - A cell without rings has untied bodies and cannot be extracted.
      - breaks requirement 5
@@ -89,16 +91,18 @@ The findings and their cover are given in the following table.
        budget.
      - breaks the CI limit
      - 4 x 4 constraint tables and bisection inside one ngspice process.
-     - Not built yet. The step times in doc/ci_budget.rst cover it once
-       lugs_dfrbp_1 is characterised (build order step 6).
+     - The characteriser runs each arc's 49 grid points in one ngspice
+       process with ``alter``. The flip-flop tables are not built yet and
+       come with lugs_dfrbp_1 (build order step 6).
    * - DR-9
      - Faults and benches overrun the sign-off budget.
      - breaks the CI limit
      - One budget line per fault and bench, and generator faults that
        rebuild only the patched cell.
      - ``python3 -m lugs.generate CELL`` rebuilds that cell alone
-       (``tests/test_generate.py``). The faults come with build order
-       step 1, and their times go into doc/ci_budget.rst.
+       (``tests/test_generate.py``), and every generator fault of
+       signoff/lugs.toml builds only its cell. The signoff run with faults
+       is timed in doc/ci_budget.rst.
    * - DR-10
      - The platform's 0.42 um Metal2 pitch meets a pin only every 3.36 um.
      - degrades routing
@@ -109,3 +113,54 @@ The findings and their cover are given in the following table.
      - text
      - Corrected in section 9.2 of the architecture.
      - No test. It is a correction of the text.
+
+3 Second review cases
+=====================
+
+The cases of the second review of the plan and their state are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - state
+     - covered by
+   * - 1
+     - Sizing each cell at four copies of its own input lets the FO4 rule
+       accept ever smaller devices, so that critical charge falls below
+       the kit's.
+     - Not built yet. The sizing study will size each cell at the kit
+       cell's own FO4 load and require its least critical charge at that
+       load to be no lower than the kit cell's.
+     - signoff/pending row plan:case:sizing_fixed_load.
+   * - 2
+     - Same-sense node pairs of the DICE and BCDMR cells may sit at
+       minimum Activ space, and a strike on one node at a time never
+       upsets them.
+     - Not built yet. Each hardened recipe will list its redundant
+       same-sense pairs, the spacing check will hold their same-type
+       diffusions apart, and a bench will strike both nodes of a pair.
+     - signoff/pending row plan:case:same_sense_pairs.
+   * - 3
+     - Solid-tap fill gives about 68 % Activ on a core at 45 %
+       utilisation, over AFil.g1 and AFil.g3.
+     - Fixed. lugs_fill_2 is two sites of ring with an empty interior, and
+       the one-site solid lugs_fill is kept for odd gaps.
+     - ``tests/test_density.py`` runs the kit's density rules on a tiled
+       array of about 1 mm at 45 % utilisation. The solid fill gives 68.4 %
+       Activ with AFil.g1 and AFil.g3 markers, the ring fill 40.1 % with
+       none (``python3 -m lugs.density``). At 65 % utilisation the solid
+       fill gives 58.4 % with one AFil marker and the ring fill 39.8 % with
+       none.
+   * - 4
+     - The LEF has no antenna areas and the library no antenna diode, so a
+       router cannot see or repair a long net on a gate.
+     - Not built yet. The LEF writer will give ANTENNAGATEAREA and
+       ANTENNADIFFAREA from the built GDS, a diode cell will be drawn on
+       the template, and antenna repair and the kit's antenna check will
+       run on a block with long nets.
+     - signoff/pending rows plan:case:lef_antenna_areas and
+       plan:case:antenna_diode.

@@ -191,7 +191,7 @@ def draw_wire(drawing, net, points):
 def draw(recipe):
     drawing = Drawing(recipe.name, recipe.sites * t.SITE_WIDTH)
     draw_frame(drawing, recipe.solid)
-    if not recipe.solid:
+    if recipe.nmos and recipe.pmos:
         ends = {"N": draw_row(drawing, recipe, recipe.nmos, "nmos"),
                 "P": draw_row(drawing, recipe, recipe.pmos, "pmos")}
         drawing.box("pSD", t.PMOS_PSD_EDGE, t.PMOS_PSD[0], drawing.width - t.PMOS_PSD_EDGE, t.PMOS_PSD[1])

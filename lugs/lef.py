@@ -257,8 +257,10 @@ def geometry(polygon, indent):
 
 
 def macro_text(macro):
+    signals = [pin for pin in macro.pins if role(pin.name)[1] == "SIGNAL"]
+    kind = "CORE" if signals else "CORE SPACER"
     lines = [f"MACRO {macro.name}",
-             "  CLASS CORE ;",
+             f"  CLASS {kind} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {macro.name} 0 0 ;",
              f"  SIZE {size(macro.width)} BY {size(t.HEIGHT)} ;",

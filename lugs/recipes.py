@@ -124,7 +124,18 @@ def tie():
 
 def fill():
     return Recipe("lugs_fill", sites=1, solid=True,
-                  sizing="no devices; one site of solid tap")
+                  sizing="no devices, one site of solid tap for gaps of one site")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill())}
+# --------------------------------------------------------------
+#  lugs_fill_2
+# --------------------------------------------------------------
+# The ring alone keeps Activ density near that of the logic
+# cells, where solid tap would hold about 90 % (AFil.g1, AFil.g3).
+
+def fill_2():
+    return Recipe("lugs_fill_2", sites=2,
+                  sizing="no devices, the two rings with an empty interior")
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}

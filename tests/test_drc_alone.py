@@ -27,7 +27,8 @@ def placed(tmp_path_factory):
         x += APART
 
     # row with ends on both sides, and the flipped row above it
-    row = ["lugs_fill", "lugs_inv_1", "lugs_nand2_1", "lugs_fill", "lugs_aoi21_1", "lugs_tie"]
+    row = ["lugs_fill", "lugs_inv_1", "lugs_nand2_1", "lugs_fill_2", "lugs_aoi21_1", "lugs_fill", "lugs_tie",
+           "lugs_fill_2"]
     place_row(top, cells, row, origin=(0, -3 * t.HEIGHT), mirrored={2, 4})
     place_row(top, cells, list(reversed(row)), origin=(0, -3 * t.HEIGHT), flipped=True, mirrored={1})
     path = str(folder / "alone.gds")

@@ -248,6 +248,9 @@ def test_generated_cells(tmp_path):
         assert (int(width), int(height), site) == (recipe.sites * t.SITE_WIDTH, t.HEIGHT, t.SITE_NAME)
         assert sorted(terms.split(",")) == sorted(roles), name
 
+        kind = "CORE" if signals else "CORE SPACER"
+        assert f"\n  CLASS {kind} ;\n" in text, name
+
     # same GDS, same bytes
     python("lugs.lef", "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "again"))
     for path in (tmp_path / "lef").glob("*.lef"):

@@ -1,0 +1,61 @@
+# ==============================================================
+#  __main__.py  Characterises LUGS cells into Liberty per corner
+# ==============================================================
+
+import argparse
+import os
+import sys
+import time
+
+from lugs.char.cell import characterise
+from lugs.char.corners import CI_CORNERS, CORNERS
+from lugs.char.liberty import library
+from lugs.char.measure import MeasureError
+from lugs.recipes import RECIPES
+
+# Characterised in the order of the library's cell list
+CELLS = ["lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie", "lugs_fill", "lugs_fill_2"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lugs.char")
+    parser.add_argument("cells", nargs="*", help="cells (default: all drawn cells)")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: the CI corners")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+
+    names = args.cells or CELLS
+    unknown = [name for name in names if name not in RECIPES]
+    if unknown:
+        print(f"char: unknown cell {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    if args.workers < 1:
+        print("char: at least one worker is needed", file=sys.stderr)
+        return 2
+    netlists = {name: os.path.join(args.netlists, f"{name}.spice") for name in names}
+    missing = [path for path in netlists.values() if not os.path.isfile(path)]
+    if missing:
+        print(f"char: no extracted netlist {', '.join(missing)}; run signoff extract first", file=sys.stderr)
+        return 2
+
+    os.makedirs(args.out, exist_ok=True)
+    for corner_name in args.corner or CI_CORNERS:
+        corner = CORNERS[corner_name]
+        started = time.monotonic()
+        try:
+            results = characterise(names, corner, netlists, os.path.join(args.work, corner.name), args.workers)
+        except MeasureError as error:
+            print(f"char: {corner.name}: {error}", file=sys.stderr)
+            return 1
+        path = os.path.join(args.out, f"lugs_{corner.name}.lib")
+        with open(path, "w") as handle:
+            handle.write(library(f"lugs_{corner.name}", corner, [results[name] for name in names]))
+        print(f"char: wrote {path} in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+# ==============================================================
+#  bench.py  ngspice decks and runs for one cell corner
+# ==============================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+from lugs.char.corners import OPTIONS, SPICEINIT, model_lines
+from lugs.char.measure import MeasureError
+
+# Share of the full swing that the index slew spans (20 % to 80 %)
+SLEW_SHARE = 0.6
+START      = 0.1e-9
+TAIL       = 0.02e-9
+TIMEOUT    = 600
+
+
+@dataclass
+class Point:
+    slew: float
+    load: float
+    window: float
+
+    @property
+    def ramp(self):
+        return self.slew / SLEW_SHARE
+
+
+@dataclass
+class Job:
+    cell:    str
+    corner:  object
+    netlist: str
+    folder:  str
+    pin:     str = ""
+    side:    dict = field(default_factory=dict)
+    loads:   tuple = ()
+    points:  list = field(default_factory=list)
+    states:  list = field(default_factory=list)
+
+
+# --------------------------------------------------------------
+#  Netlist ports
+# --------------------------------------------------------------
+
+def ports(netlist, cell):
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"extracted netlist {netlist} is missing; run signoff extract first") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"{netlist} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+# --------------------------------------------------------------
+#  Decks
+# --------------------------------------------------------------
+
+def header(job, title):
+    corner = job.corner
+    names = " ".join(name.lower() for name in ports(job.netlist, job.cell))
+    return [f"* {title}", *model_lines(corner), OPTIONS, f".temp {corner.temp}",
+            f".include \"{os.path.abspath(job.netlist)}\"",
+            f"xdut {names} {job.cell}",
+            f"vvdd vdd 0 {corner.vdd}",
+            "vvss vss 0 0"]
+
+
+def edges(point, vdd, first_high):
+    """Two edges: the first to first_high, the second back."""
+    low, high = (0.0, vdd) if first_high else (vdd, 0.0)
+    t1 = START
+    t2 = t1 + point.ramp
+    t3 = t2 + point.window
+    t4 = t3 + point.ramp
+    stop = t4 + point.window + TAIL
+    wave = [0.0, low, t1, low, t2, high, t3, high, t4, low]
+    return wave, (t1, t3), stop
+
+
+def step(point):
+    return max(0.2e-12, min(2e-12, point.ramp / 40))
+
+
+def transient_deck(job, outputs):
+    vdd = job.corner.vdd
+    lines = header(job, f"{job.cell} {job.pin} at {job.corner.name}")
+    pin = job.pin.lower()
+    wave, _, _ = edges(job.points[0], vdd, True)
+    lines.append(f"vin {pin} 0 pwl({' '.join(f'{value:.6g}' for value in wave)})")
+    for name, value in sorted(job.side.items()):
+        lines.append(f"vside_{name.lower()} {name.lower()} 0 {vdd if value else 0}")
+    for output in outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.points[0].load:.6g}")
+    lines += [".control", "set wr_singlescale"]
+    for index, point in enumerate(job.points):
+        wave, _, stop = edges(point, vdd, True)
+        for output in outputs:
+            lines.append(f"alter cload_{output.lower()} = {point.load:.6g}")
+        lines.append(f"alter @vin[pwl] = [ {' '.join(f'{value:.6g}' for value in wave)} ]")
+        lines.append(f"tran {step(point):.4g} {stop:.6g} 0 {step(point):.4g}")
+        saved = " ".join([f"v({pin})"] + [f"v({output.lower()})" for output in outputs] + ["i(vvdd)", "i(vin)"])
+        lines.append(f"wrdata point_{index}.txt {saved}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(job, inputs):
+    vdd = job.corner.vdd
+    lines = header(job, f"{job.cell} leakage at {job.corner.name}")
+    for name in inputs:
+        lines.append(f"vin_{name.lower()} {name.lower()} 0 0")
+    lines += [".control"]
+    for index, state in enumerate(job.states):
+        for name, value in sorted(state.items()):
+            lines.append(f"alter vin_{name.lower()} dc = {vdd if value else 0}")
+        lines += ["op", f"echo leakage_state {index}", "print -i(vvdd)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# --------------------------------------------------------------
+#  Runs
+# --------------------------------------------------------------
+
+def run(folder, deck, timeout=TIMEOUT):
+    os.makedirs(folder, exist_ok=True)
+    for name in os.listdir(folder):
+        os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+    with open(os.path.join(folder, "bench.sp"), "w") as handle:
+        handle.write(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice in {folder} did not finish in {timeout} s") from None
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+        handle.write(output)
+    check_output(result.returncode, output, folder)
+    return output
+
+
+def check_output(code, output, folder):
+    if code != 0:
+        raise MeasureError(f"ngspice in {folder} exited {code}: {output[-800:]}")
+    for sign in ("Error", "error:", "Timestep too small", "singular matrix", "simulation(s) aborted",
+                 "no such vector", "could not find"):
+        if sign in output:
+            line = next(line for line in output.splitlines() if sign in line)
+            raise MeasureError(f"ngspice in {folder} reported '{line.strip()}'")
+
+
+def read_leakage(output, count, vdd):
+    values = {}
+    current = None
+    for line in output.splitlines():
+        marker = re.match(r"\s*leakage_state (\d+)\s*$", line)
+        if marker:
+            current = int(marker.group(1))
+            continue
+        match = re.match(r"\s*-i\(vvdd\)\s*=\s*(\S+)\s*$", line)
+        if match and current is not None:
+            try:
+                values[current] = float(match.group(1)) * vdd
+            except ValueError:
+                raise MeasureError(f"unreadable leakage current '{line.strip()}'") from None
+            current = None
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise MeasureError(f"leakage of state(s) {missing} was not printed")
+    return [values[index] for index in range(count)]

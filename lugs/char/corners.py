@@ -1,0 +1,54 @@
+# ==============================================================
+#  corners.py  Characterisation corners and their kit models
+# ==============================================================
+
+import os
+from dataclasses import dataclass
+
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    mos:     str
+    diode:   str
+
+
+# --------------------------------------------------------------
+#  Corner table
+# --------------------------------------------------------------
+# The first two are the CI corners of the sign-off limits; the
+# fast corner is built by `make corners` only.
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("typ_1p20V_25C",   "tt", 1.20,  25, "mos_tt", "dio_tt"),
+    Corner("slow_1p08V_125C", "ss", 1.08, 125, "mos_ss", "dio_ss"),
+    Corner("fast_1p32V_m40C", "ff", 1.32, -40, "mos_ff", "dio_ff"),
+)}
+
+CI_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def model_lines(corner):
+    models = os.path.join(MODELS, "models")
+    return [f".lib {models}/cornerMOSlv.lib {corner.mos}",
+            f".lib {models}/cornerMOShv.lib {corner.mos}",
+            f".lib {models}/cornerRES.lib res_typ",
+            f".lib {models}/cornerCAP.lib cap_typ",
+            f".lib {models}/cornerHBT.lib hbt_typ",
+            f".lib {models}/cornerDIO.lib {corner.diode}",
+            f".include {models}/sg13g2_bondpad.lib"]
+
+
+# Options and start-up lines of signoff's own ngspice decks
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=4e-10 seed=1"
+
+SPICEINIT = ["set num_threads=1",
+             "set ng_nomodcheck",
+             "set norefvalue",
+             "set numdgt=10",
+             *(f"osdi {MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))]

@@ -24,6 +24,7 @@ The cells drawn so far are listed in the following table.
 | lugs_aoi21_1 | Y = !((A1 & A2) \| B)     | 6     |
 | lugs_tie     | HI = 1, LO = 0            | 4     |
 | lugs_fill    | none, one site of solid tap | 1   |
+| lugs_fill_2  | none, rings with an empty interior | 2 |
 
 The cells of the first release that are not drawn yet stand in
 `signoff/pending`, with every check that is not met yet.
@@ -38,7 +39,11 @@ another.
 | `make`      | builds GDS, LEF and Verilog in build/ and runs sign-off      |
 | `make test` | runs the project's tests                                     |
 
-`make cells` builds the views alone. The project needs the `signoff` command,
+`make cells` draws the cells, runs the ring-continuity and opposite-sense
+spacing checks on the built GDS, and writes the LEF. `make lib` characterises
+the extracted cells at the two CI corners into build/lib, `make verilog`
+writes the Verilog models with their specify delays, and `make corners` adds
+the fast corner in build/corners. `make probes` runs the rule probes. The project needs the `signoff` command,
 which judges what the project has built and builds nothing. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.

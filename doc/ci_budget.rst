@@ -44,3 +44,41 @@ machine is expected to take up to about three times as long on the DRC steps.
      - 5 min
      - 7 s
      - within, with no routed block and no Liberty yet
+
+3 Checks, faults and characterisation (issues 3, 4 and 7)
+=========================================================
+
+The figures below are those that ``.ci/run`` printed on a clean clone of
+main after the rule probes, the geometry checks, the planted faults, the
+density test and the characteriser were added, on this machine's 8 cores
+with two characterisation workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - step
+     - planned
+     - measured
+     - status
+   * - install (apt, pip)
+     - 3 min
+     - 1 s
+     - within, the packages were already present
+   * - generate, own geometry checks, LEF (``make cells``)
+     - 1 min
+     - 1 s
+     - within
+   * - characterisation of the combinational cells, 2 corners
+     - 8 min
+     - 170 s
+     - within, 62 s at typ_1p20V_25C and 108 s at slow_1p08V_125C
+   * - unit tests with the rule probes, the cell DRC and the density arrays
+     - 1 min and 2 min
+     - 154 s
+     - over the unit-test line, which now also holds the probe run of
+       about 50 s and two 1 mm density runs of about 35 s
+   * - signoff run with five generator and probe faults
+     - 5 min and 6 min
+     - 114 s
+     - within

@@ -3,7 +3,6 @@
 # ==============================================================
 
 import argparse
-import ast
 import glob
 import os
 import subprocess
@@ -13,6 +12,7 @@ import gdstk
 
 from lugs import template as t
 from lugs.generate import build, write
+from lugs.probes import ProbeError, violated_rules
 from lugs.rows import cell_width, place_row
 
 RUN_DRC  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -104,13 +104,10 @@ def judge_run(code, output, folder):
         if sign in output:
             raise DensityError(f"run_drc.py reported a failed part ('{sign}'), exit {code}")
     if code == 1 and "Violations were detected" in output:
-        lines = [line for line in output.splitlines() if "Violated rules are :" in line]
-        if len(lines) != 1:
-            raise DensityError(f"run_drc.py printed {len(lines)} lists of violated rules, not one")
         try:
-            claimed = ast.literal_eval(lines[0].split("Violated rules are :", 1)[1].strip())
-        except (ValueError, SyntaxError):
-            raise DensityError("cannot read run_drc.py's list of violated rules") from None
+            claimed = violated_rules(output)
+        except ProbeError as error:
+            raise DensityError(str(error)) from None
     elif code == 0 and "No DRC violations detected" in output:
         claimed = set()
     else:

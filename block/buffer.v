@@ -1,0 +1,9 @@
+// ==============================================================
+//  buffer.v  Yosys map of a buffer onto two LUGS inverters
+// ==============================================================
+
+module \$_BUF_ (input A, output Y);
+    wire middle;
+    lugs_inv_1 first  (.A(A),      .Y(middle));
+    lugs_inv_1 second (.A(middle), .Y(Y));
+endmodule

@@ -8,9 +8,9 @@ WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 
-.PHONY: all cells gds geometry lef extract lib verilog corners probes signoff test clean
+.PHONY: all cells gds geometry lef extract lib verilog corners block routed probes signoff test clean
 
-all: cells lib verilog signoff
+all: cells lib verilog block signoff
 
 # --------------------------------------------------------------
 #  Layout views
@@ -46,13 +46,30 @@ corners: extract
 	$(PYTHON) -m lugs.char --workers $(WORKERS) --corner fast_1p32V_m40C --out build/corners
 
 # --------------------------------------------------------------
+#  Routed block
+# --------------------------------------------------------------
+
+block: cells lib
+	$(MAKE) routed
+
+# Routes from the views already in build/, without building them again.
+routed:
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/synth.log -c block/synth.tcl
+	$(PYTHON) -m lugs.usage build/block/secded.v
+	openroad -exit -no_init -threads $(WORKERS) -log build/block/flow.log block/flow.tcl > /dev/null \
+	    || { tail -n 20 build/block/flow.log; exit 1; }
+	grep '^flow:' build/block/flow.log
+	$(PYTHON) block/merge.py
+
+# --------------------------------------------------------------
 #  Checks, sign-off and tests
 # --------------------------------------------------------------
 
 probes:
 	$(PYTHON) -m lugs.probes
 
-signoff: cells lib verilog
+signoff: cells lib verilog block
 	signoff run $(CONFIG)
 
 test:

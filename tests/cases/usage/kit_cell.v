@@ -1,0 +1,19 @@
+// ==============================================================
+//  kit_cell.v  Mapped netlist with a kit inverter in it
+// ==============================================================
+
+module secded(a, b, c, y, hi, lo);
+  input a;
+  input b;
+  input c;
+  output y;
+  output hi;
+  output lo;
+  wire n1;
+  wire n2;
+  lugs_nand2_1 _1_ (.A(a), .B(b), .Y(n1));
+  lugs_aoi21_1 _2_ (.A1(n1), .A2(c), .B(a), .Y(n2));
+  sg13g2_inv_1 _3_ (.A(n2), .Y(y));
+  lugs_tie _4_ (.HI(hi));
+  lugs_tie _5_ (.LO(lo));
+endmodule

@@ -1,0 +1,19 @@
+// ==============================================================
+//  no_aoi21.v  Mapped netlist without lugs_aoi21_1
+// ==============================================================
+
+module secded(a, b, c, y, hi, lo);
+  input a;
+  input b;
+  input c;
+  output y;
+  output hi;
+  output lo;
+  wire n1;
+  wire n2;
+  lugs_nand2_1 _1_ (.A(a), .B(b), .Y(n1));
+  lugs_nand2_1 _2_ (.A(n1), .B(c), .Y(n2));
+  lugs_inv_1 _3_ (.A(n2), .Y(y));
+  lugs_tie _4_ (.HI(hi));
+  lugs_tie _5_ (.LO(lo));
+endmodule

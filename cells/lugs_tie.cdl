@@ -2,8 +2,8 @@
 *  lugs_tie.cdl  Tie-high and tie-low pair, written from the circuit
 * ==============================================================
 
-* Each output device is gated by the other output, so the pair
-* settles with HI at VDD and LO at VSS without a resistor.
+* Each output device is gated by the other output. HI at VDD and
+* LO at VSS is the one state in which both devices conduct.
 .SUBCKT lugs_tie HI LO VDD VSS
 MN0 LO HI VSS vpw sg13_lv_nmos w=0.74u l=0.13u ng=1
 MP0 HI LO VDD vnw sg13_lv_pmos w=1.12u l=0.13u ng=1

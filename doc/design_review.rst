@@ -40,22 +40,27 @@ The findings and their cover are given in the following table.
      - ``tests/test_drc_alone.py``: one run of the kit's DRC on every cell
        placed alone and on two rows that start and end on each cell kind,
        which must give no marker, and a geometry test of lugs_fill alone.
-       signoff's drc judges every cell alone. signoff's routed check on the
-       block's row ends comes with build order step 3.
+       signoff's drc judges every cell alone, and signoff's routed check
+       runs the kit's DRC on the routed block, whose rows end on fill and
+       logic cells.
    * - DR-2
      - The stock flow's resizer and clock-tree steps stop with no buffer.
      - blocks the library
-     - The block is placed and routed by the project's own OpenROAD script.
-     - Not built yet. The order-1 block run and signoff's routed check come
-       with build order step 3.
+     - The block is placed and routed by the project's own OpenROAD script
+       ``block/flow.tcl``, which has no resizer or clock-tree step.
+     - ``make routed`` in CI builds the block from its RTL, and signoff's
+       routed check passes DRC and LVS on its GDS.
    * - DR-3
      - The SEC-DED block places no lugs_tie, and ABC may leave out
        lugs_aoi21_1.
      - blocks the library
      - A constant output field, a cell-usage check before placement, and
        explicit instances of cells that ABC never chooses.
-     - Not built yet. The cell-usage check and its case netlist come with
-       build order step 3.
+     - The block's ``code_id`` field places lugs_tie on HI and LO.
+       ``python3 -m lugs.usage`` runs in ``make routed`` before placement,
+       and ``tests/test_usage.py`` holds a case netlist without
+       lugs_aoi21_1 that must fail. signoff's routed check finds every
+       drawn row cell used.
    * - DR-4
      - Global density markers cover every rule probe.
      - blocks requirement 1
@@ -107,7 +112,10 @@ The findings and their cover are given in the following table.
      - The platform's 0.42 um Metal2 pitch meets a pin only every 3.36 um.
      - degrades routing
      - Tracks from the template.
-     - Not built yet. signoff's routed check comes with build order step 3.
+     - ``block/flow.tcl`` lays Metal2 and Metal4 tracks at 0.48 um from
+       0.24 um and Metal1, Metal3 and Metal5 at 0.42 um from 0.21 um, and
+       ``tests/test_block.py`` holds them to the template. The detailed
+       router ends with no violation and signoff's routed check passes.
    * - DR-11
      - The kit Liberty's 16 % difference was attributed to the wrong figure.
      - text
@@ -117,34 +125,36 @@ The findings and their cover are given in the following table.
 3 Second review cases
 =====================
 
-The cases of the second review of the plan and their state are given in
-the following table.
+The four cases of the second review of the plan are findings DR-12 to
+DR-15 of the design review. Their state is given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 10 34 28 28
 
-   * - case
+   * - finding
      - failing case
      - state
      - covered by
-   * - 1
+   * - DR-12 (case 1)
      - Sizing each cell at four copies of its own input lets the FO4 rule
        accept ever smaller devices, so that critical charge falls below
        the kit's.
      - Not built yet. The sizing study will size each cell at the kit
        cell's own FO4 load and require its least critical charge at that
        load to be no lower than the kit cell's.
-     - signoff/pending row plan:case:sizing_fixed_load.
-   * - 2
+     - signoff/pending rows plan:case:sizing_fixed_load and
+       lugs:spec:qcrit_ratio_CELL of each central cell.
+   * - DR-13 (case 2)
      - Same-sense node pairs of the DICE and BCDMR cells may sit at
        minimum Activ space, and a strike on one node at a time never
        upsets them.
      - Not built yet. Each hardened recipe will list its redundant
        same-sense pairs, the spacing check will hold their same-type
-       diffusions apart, and a bench will strike both nodes of a pair.
+       diffusions at least 2.0 um apart, and a bench will strike both
+       nodes of a pair together.
      - signoff/pending row plan:case:same_sense_pairs.
-   * - 3
+   * - DR-14 (case 3)
      - Solid-tap fill gives about 68 % Activ on a core at 45 %
        utilisation, over AFil.g1 and AFil.g3.
      - Fixed. lugs_fill_2 is two sites of ring with an empty interior, and
@@ -155,7 +165,7 @@ the following table.
        none (``python3 -m lugs.density``). At 65 % utilisation the solid
        fill gives 58.4 % with one AFil marker and the ring fill 39.8 % with
        none.
-   * - 4
+   * - DR-15 (case 4)
      - The LEF has no antenna areas and the library no antenna diode, so a
        router cannot see or repair a long net on a gate.
      - Not built yet. The LEF writer will give ANTENNAGATEAREA and
@@ -164,3 +174,50 @@ the following table.
        run on a block with long nets.
      - signoff/pending rows plan:case:lef_antenna_areas and
        plan:case:antenna_diode.
+
+4 Review of the changes for the second review
+=============================================
+
+The findings DR-16 to DR-19 came from reading the changed plan. Their
+state is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 28 28
+
+   * - finding
+     - failing case
+     - state
+     - covered by
+   * - DR-16
+     - A net driven by a cell is allowed far more metal than the ratio of
+       200, so antenna repair inserts no diode, the filler leaves no site
+       for one, and signoff's routed check fails on an unused lugs_diode.
+     - Not built yet. lugs_diode will be placed on the block's input
+       ports, and the flow will run antenna repair between global routing
+       and filler placement. Today the flow places filler after global
+       routing and before detailed routing, so that repair fits in
+       between.
+     - signoff/pending rows plan:case:antenna_diode and the lugs_diode
+       rows of each drawn check.
+   * - DR-17
+     - A 45 % array of LUGS cells holds about 2.3 % GatPoly against GFil.g's
+       15 %, whichever fill is used.
+     - Not built yet. lugs_fill_2 will carry field GatPoly in its empty
+       interior.
+     - signoff/pending row plan:case:fill_gatpoly.
+   * - DR-18
+     - A DICE node struck alone never upsets, so every single-node search
+       of a DICE cell would be a miss with no cell figure.
+     - Not built yet. The critical-charge search will try the top of its
+       range first and report "no upset up to 1000 fC" as its own reason
+       on the miss list.
+     - signoff/pending rows lugs:spec:qcrit_misses_CELL of each central
+       cell, until the bench exists.
+   * - DR-19
+     - Two 1 % brackets of a critical-charge search can move a device
+       width by two grid steps.
+     - Not built yet. The bisection narrows to 0.2 %, and its comparisons
+       are tested with unequal values in both orders.
+     - signoff/pending rows lugs:spec:qcrit_ratio_CELL of each central
+       cell, until the bench exists.

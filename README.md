@@ -36,20 +36,27 @@ another.
 
 | command     | does                                                        |
 |-------------|-------------------------------------------------------------|
-| `make`      | builds GDS, LEF and Verilog in build/ and runs sign-off      |
+| `make`      | builds GDS, LEF, Liberty, Verilog and the routed block in build/ and runs sign-off |
 | `make test` | runs the project's tests                                     |
 
 `make cells` draws the cells, runs the ring-continuity and opposite-sense
 spacing checks on the built GDS, and writes the LEF. `make lib` characterises
 the extracted cells at the two CI corners into build/lib, `make verilog`
 writes the Verilog models with their specify delays, and `make corners` adds
-the fast corner in build/corners. `make probes` runs the rule probes. The project needs the `signoff` command,
-which judges what the project has built and builds nothing. Only a last line
+the fast corner in build/corners. `make block` builds the cells and their
+Liberty and then synthesises, places and routes the SEC-DED block of block/,
+whose README gives the flow. `make probes` runs the rule probes.
+
+The project needs the `signoff` command, which judges what the project has
+built and builds nothing. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
 ## 4 Tools
 
 The build uses Python 3 with gdstk and klayout (`requirements.txt`), the kit
-under `$PDK_ROOT`, and the `signoff` command with KLayout, Magic, Netgen and
-ngspice. `.ci/run` installs what is missing and runs the tests and sign-off.
+under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and
+Icarus Verilog, and the `signoff` command. `.ci/run` installs the Python
+packages and the system tools make, rsync and git where they are missing,
+and stops with a message when one of the EDA tools is not on the path. It
+then builds the library and the block, runs the tests and signs off.

@@ -20,7 +20,6 @@ RUN_DRC  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 TOP_CELL = "lugs_density"
 LOGIC    = ("lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie")
 SIDE     = 1000000
-TIMEOUT  = 900
 
 
 class DensityError(RuntimeError):
@@ -83,15 +82,13 @@ def activ_density(layout_cells, extent):
 #  Kit density run
 # --------------------------------------------------------------
 
-def run_density(gds, folder, timeout=TIMEOUT, run_drc=RUN_DRC):
+# No time-out: a hung run is stopped by CI's own limit.
+def run_density(gds, folder, run_drc=RUN_DRC):
     if not os.path.isfile(run_drc):
         raise DensityError(f"no run_drc.py at {run_drc}")
     command = [sys.executable, run_drc, f"--path={gds}", f"--topcell={TOP_CELL}", f"--run_dir={folder}",
                "--density_only", "--density_thr=2"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise DensityError(f"run_drc.py did not finish in {timeout} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, "run_drc.out"), "w") as handle:
         handle.write(output)

@@ -37,7 +37,6 @@ SOURCE_DRAIN = 230
 RUN_DRC      = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                             "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
 PENDING      = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "pending")
-TIMEOUT      = 900
 CORES        = 2
 
 
@@ -303,20 +302,19 @@ def kit_parts(run_drc=RUN_DRC):
     return parts
 
 
-def run_drc(gds, folder, run_drc=RUN_DRC, cores=CORES, timeout=TIMEOUT):
+# No time-out: a hung run is stopped by CI's own limit, and a
+# verdict never depends on the speed of the machine.
+def run_drc(gds, folder, run_drc=RUN_DRC, cores=CORES, top=TOP_CELL, own_cell=True):
     if not os.path.isfile(run_drc):
         raise ProbeError(f"no run_drc.py at {run_drc}")
-    command = [sys.executable, run_drc, f"--path={gds}", f"--topcell={TOP_CELL}", f"--run_dir={folder}",
+    command = [sys.executable, run_drc, f"--path={gds}", f"--topcell={top}", f"--run_dir={folder}",
                "--no_density", f"--mp={cores}"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ProbeError(f"run_drc.py did not finish in {timeout} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run_drc.out"), "w") as handle:
         handle.write(output)
-    return check_run(result.returncode, output, folder, gds, run_drc)
+    return check_run(result.returncode, output, folder, gds, run_drc, top, own_cell)
 
 
 def violated_rules(output):
@@ -332,7 +330,7 @@ def violated_rules(output):
     return claimed
 
 
-def check_run(code, output, folder, gds, run_drc=RUN_DRC):
+def check_run(code, output, folder, gds, run_drc=RUN_DRC, top=TOP_CELL, own_cell=True):
     # run_drc.py exits 1 on markers and on a crash alike, and only
     # logs a part that failed; exit 1 counts as a finished run only
     # with its marker verdict, no failed part and every part's log.
@@ -348,7 +346,7 @@ def check_run(code, output, folder, gds, run_drc=RUN_DRC):
 
     stem = os.path.splitext(os.path.basename(gds))[0]
     for part in kit_parts(run_drc):
-        log = os.path.join(folder, f"{stem}_{TOP_CELL}_{part}.log")
+        log = os.path.join(folder, f"{stem}_{top}_{part}.log")
         if not os.path.isfile(log):
             raise ProbeError(f"part {part} of the DRC run left no log {log}")
         with open(log, errors="replace") as handle:
@@ -356,8 +354,8 @@ def check_run(code, output, folder, gds, run_drc=RUN_DRC):
                 raise ProbeError(f"part {part} of the DRC run did not complete (see {log})")
 
     # parts are merged into one report and deleted by run_drc.py
-    report = os.path.join(folder, f"{stem}_{TOP_CELL}_full.lyrdb")
-    categories, markers = read_report(report)
+    report = os.path.join(folder, f"{stem}_{top}_full.lyrdb")
+    categories, markers = read_report(report, top if own_cell else None)
     found = {marker.rule for marker in markers}
     if found != claimed:
         raise ProbeError(f"{report} disagrees with run_drc.py on the violated rules: "
@@ -369,7 +367,8 @@ def check_run(code, output, folder, gds, run_drc=RUN_DRC):
 #  Report
 # --------------------------------------------------------------
 
-def read_report(path):
+def read_report(path, top=TOP_CELL):
+    """Rule categories and markers; with a top cell, every marker must lie in it."""
     if not os.path.isfile(path):
         raise ProbeError(f"DRC report {path} is missing")
     if os.path.getsize(path) == 0:
@@ -401,9 +400,9 @@ def read_report(path):
         cell = database.cell_by_id(item.cell_id())
         if category is None or cell is None:
             raise ProbeError(f"DRC report {path} has an item without a rule or a cell")
-        if cell.name().split(":")[0] != TOP_CELL:
+        if top is not None and cell.name().split(":")[0] != top:
             raise ProbeError(f"DRC report {path} has a {category.name()} marker in cell {cell.name()}, "
-                             f"not in {TOP_CELL}")
+                             f"not in {top}")
         boxes = [box for box in map(value_box, item.each_value()) if box]
         if not boxes:
             raise ProbeError(f"DRC report {path} has a {category.name()} marker without a location")

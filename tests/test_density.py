@@ -102,7 +102,7 @@ def arrays(tmp_path_factory):
         runs[fill] = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     results = {}
     for fill, process in runs.items():
-        output, errors = process.communicate(timeout=density.TIMEOUT)
+        output, errors = process.communicate()
         assert process.returncode == 0, errors
         figures = [line.split("=", 1) for line in output.splitlines() if "=" in line]
         results[fill] = {name.strip(): value.strip() for name, value in figures}

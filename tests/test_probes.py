@@ -6,7 +6,6 @@ import dataclasses
 import os
 import subprocess
 import sys
-import time
 
 import gdstk
 import pytest
@@ -324,7 +323,7 @@ def test_a_report_gives_rules_and_marker_boxes_in_nm():
     ]
 
 
-@pytest.mark.parametrize("name, message", [
+BAD_REPORTS = [
     ("absent.lyrdb", "missing"),
     ("empty.lyrdb", "empty"),
     ("garbled.lyrdb", "not readable XML"),
@@ -333,7 +332,15 @@ def test_a_report_gives_rules_and_marker_boxes_in_nm():
     ("no_location.lyrdb", "without a location"),
     ("other_cell.lyrdb", "in cell probe_act_a"),
     ("undeclared_rule.lyrdb", "cannot load"),
-])
+]
+
+
+def test_a_marker_of_another_cell_is_read_when_no_top_is_asked():
+    _, markers = probes.read_report(case("other_cell.lyrdb"), top=None)
+    assert [marker.rule for marker in markers] == ["Act.a"]
+
+
+@pytest.mark.parametrize("name, message", BAD_REPORTS)
 def test_a_bad_report_fails(name, message):
     with pytest.raises(ProbeError, match=message):
         probes.read_report(case(name))
@@ -420,12 +427,36 @@ def test_an_unreadable_verdict_list_fails(run_folder):
         check(run_folder, output=VIOLATIONS.replace("{'Act.a', 'Act.b', 'M1.d'}", "{'Act.a', "))
 
 
-def test_a_run_that_times_out_fails(tmp_path, monkeypatch):
-    def slow(*args, **kwargs):
-        raise subprocess.TimeoutExpired(args[0], kwargs.get("timeout"))
-    monkeypatch.setattr(probes.subprocess, "run", slow)
-    with pytest.raises(ProbeError, match="did not finish"):
+def test_a_run_is_given_no_time_out(tmp_path, monkeypatch):
+    calls = []
+
+    def record(command, **options):
+        calls.append(options)
+        return subprocess.CompletedProcess(command, 2, "", "")
+    monkeypatch.setattr(probes.subprocess, "run", record)
+    with pytest.raises(ProbeError, match="exited 2"):
         probes.run_drc(str(tmp_path / "probes.gds"), str(tmp_path / "drc"), run_drc=FAKE)
+    assert len(calls) == 1 and "timeout" not in calls[0]
+
+
+def test_a_clean_runner_that_leaves_no_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LUGS_FAKE_EXIT", "0")
+    monkeypatch.setenv("LUGS_FAKE_VERDICT", "clean")
+    with pytest.raises(ProbeError, match="missing"):
+        probes.run_drc(str(tmp_path / "probes.gds"), str(tmp_path / "drc"), run_drc=FAKE)
+
+
+def test_a_runner_that_exits_two_without_a_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LUGS_FAKE_EXIT", "2")
+    monkeypatch.setenv("LUGS_FAKE_VERDICT", "none")
+    with pytest.raises(ProbeError, match="exited 2"):
+        probes.run_drc(str(tmp_path / "probes.gds"), str(tmp_path / "drc"), run_drc=FAKE)
+
+
+def test_another_top_cell_is_read_under_its_own_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("LUGS_FAKE_REPORT", case("markers.lyrdb"))
+    with pytest.raises(ProbeError, match="not in lugs_drc_alone"):
+        probes.run_drc(str(tmp_path / "probes.gds"), str(tmp_path / "drc"), run_drc=FAKE, top="lugs_drc_alone")
 
 
 def test_a_missing_runner_fails(tmp_path):
@@ -517,12 +548,9 @@ def test_command_that_cannot_run_says_so_without_probe_fail(tmp_path, monkeypatc
 # Select it alone with -k slow.
 
 def test_slow_every_probe_is_judged_and_passes_in_the_kit_drc(tmp_path):
-    start = time.monotonic()
     result = subprocess.run([sys.executable, "-m", "lugs.probes", "--out", str(tmp_path / "out"),
                              "--report", str(tmp_path / "probes.txt")],
-                            capture_output=True, text=True, timeout=probes.TIMEOUT + 60,
+                            capture_output=True, text=True,
                             cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    seconds = time.monotonic() - start
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == f"probes: {len(TABLE)} passed, 0 failed, 0 not judged"
-    print(f"probe run: {seconds:.0f} s")

@@ -8,7 +8,7 @@ import sys
 
 from lugs import rings, spacing
 from lugs.recipes import RECIPES
-from lugs.rings import Verdict
+from lugs.rings import NOT_CHECKED, Verdict
 
 
 def gds_path(folder, name):
@@ -18,26 +18,18 @@ def gds_path(folder, name):
 def run(folder, names, report):
     """Verdicts of every check, in report order."""
     verdicts = []
-    if names:
-        chosen = list(names)
-    else:
-        chosen = [name for name in RECIPES if os.path.isfile(gds_path(folder, name))]
-        for name in RECIPES:
-            if name not in chosen:
-                verdicts.append(Verdict("geometry", name, True, "not built",
-                                        f"no {gds_path(folder, name)}, not named, left out"))
-        if not chosen:
-            verdicts.append(Verdict("geometry", "all", False, f"{rings.RING_OPEN} {spacing.SPACING_FAIL}",
-                                    f"no GDS of any cell in {folder}, nothing checked"))
-            return verdicts
 
-    # cells alone
+    # cells alone; every drawn cell unless cells are named
+    chosen = list(names) if names else list(RECIPES)
     for name in chosen:
         path = gds_path(folder, name)
+        if not os.path.isfile(path):
+            verdicts.append(Verdict("geometry", name, False, NOT_CHECKED,
+                                    f"no GDS at {path}, ring and spacing not checked"))
+            continue
         verdicts.append(rings.check_cell(path, name))
         if name not in RECIPES:
-            verdicts.append(Verdict("spacing", name, False, spacing.SPACING_FAIL,
-                                    "spacing not checked, no recipe in lugs.recipes"))
+            verdicts.append(rings.unchecked("spacing", name, "no recipe in lugs.recipes"))
             continue
         verdicts.extend(spacing.check_cell(path, name, RECIPES[name].nodes))
 
@@ -58,11 +50,10 @@ def main(argv=None):
     os.makedirs(os.path.dirname(args.report) or ".", exist_ok=True)
     verdicts = run(args.gds, args.cells, args.report)
     failed = [verdict for verdict in verdicts if not verdict.passed]
-    checks = [verdict for verdict in verdicts if verdict.check != "geometry" or not verdict.passed]
     if failed:
-        summary = f"geometry FAIL, {len(failed)} of {len(checks)} checks failed"
+        summary = f"geometry FAIL, {len(failed)} of {len(verdicts)} checks failed"
     else:
-        summary = f"geometry PASS, {len(checks)} checks"
+        summary = f"geometry PASS, {len(verdicts)} checks"
     lines = [verdict.line() for verdict in verdicts] + [summary]
 
     text = "\n".join(lines) + "\n"

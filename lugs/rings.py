@@ -11,7 +11,8 @@ import klayout.db as db
 from lugs import template as t
 from lugs.rows import cell_width, place_row, read_cells
 
-RING_OPEN = "RING OPEN"
+RING_OPEN   = "RING OPEN"
+NOT_CHECKED = "NOT CHECKED"
 
 
 class CheckError(RuntimeError):
@@ -231,30 +232,59 @@ def verdict(name, problems, summary):
     return Verdict("ring", name, True, "pass", summary)
 
 
+# A check that cannot run fails under its own word, so that a planted
+# fault is never counted as caught by a missing or unreadable file.
+def unchecked(check, name, reason):
+    return Verdict(check, name, False, NOT_CHECKED, f"{check} not checked, {reason}")
+
+
 def check_cell(path, name):
     try:
         layout, cell = read_layout(path, name)
         problems, summary = check_layout(layout, cell)
     except CheckError as error:
-        return verdict(name, [f"ring not checked, {error}"], "")
+        return unchecked("ring", name, str(error))
     return verdict(name, problems, summary)
 
 
 # --------------------------------------------------------------
 #  Abutted rows
 # --------------------------------------------------------------
-# Every cell sits in the row once as drawn and once mirrored, so it
-# abuts its own mirror image in the middle. The flipped row above
-# shares the VDD rail and mirrors the other half. The two rows hold
-# two ptap bands and one shared ntap band.
+# Inside a row a cut side strip is closed by the neighbour's strip,
+# so only a row end shows it. Each cell therefore gets two row pairs
+# that start and end on it, and between them it starts and ends each
+# row once drawn and once mirrored. The middle of a row holds every
+# cell drawn and mirrored, so that each cell also abuts its own
+# mirror image. The flipped row above shares the VDD rail; a pair
+# holds two ptap bands and one shared ntap band.
 
-ROW_TOP = "lugs_ring_rows"
+ROW_TOP    = "lugs_ring_rows"
+PAIR_PITCH = 3 * t.HEIGHT
+STARTS     = ("drawn", "mirrored")
 
 
-def row_plan(names):
-    order = list(names) + list(reversed(names))
-    half = len(names)
-    return order, set(range(half, 2 * half)), set(range(half))
+def row_plan(names, first, start):
+    """Order of both rows and the mirrored places of the lower and the flipped row."""
+    turned = list(names[first:]) + list(names[:first])
+    order = turned + list(reversed(turned))
+    front, back = set(range(len(turned))), set(range(len(turned), len(order)))
+    if start == "drawn":
+        return order, back, front
+    return order, front, back
+
+
+def row_pairs(cells, names):
+    """Row pairs as (label, gdstk cell), two for each cell at the ends."""
+    pairs = []
+    for first, name in enumerate(names):
+        for start in STARTS:
+            order, lower, upper = row_plan(names, first, start)
+            number = len(pairs) + 1
+            pair = gdstk.Cell(f"{ROW_TOP}_{number}")
+            place_row(pair, cells, order, mirrored=lower)
+            place_row(pair, cells, order, flipped=True, mirrored=upper)
+            pairs.append((f"pair {number} ({name} at the ends, lower row starts {start})", pair))
+    return pairs
 
 
 def build_rows(paths, names, out):
@@ -271,25 +301,36 @@ def build_rows(paths, names, out):
     except ValueError as error:
         raise CheckError(str(error)) from None
 
-    order, mirrored, flipped_mirrored = row_plan(names)
+    pairs = row_pairs(cells, names)
     top = gdstk.Cell(ROW_TOP)
-    place_row(top, cells, order, mirrored=mirrored)
-    place_row(top, cells, order, flipped=True, mirrored=flipped_mirrored)
+    for index, (_, pair) in enumerate(pairs):
+        top.add(gdstk.Reference(pair, (0, index * PAIR_PITCH / 1000)))
     library = gdstk.Library("LUGS", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     library.write_gds(out)
-    return order
+    return [(label, pair.name) for label, pair in pairs]
 
 
 def check_rows(paths, names, out):
     label = "rows"
     if not names:
-        return verdict(label, ["ring not checked, no cells for the row"], "")
+        return unchecked("ring", label, "no cells for the row")
     try:
-        order = build_rows(paths, names, out)
-        layout, cell = read_layout(out, ROW_TOP)
-        problems, summary = check_layout(layout, cell, ptap_bands=2, ntap_bands=1)
+        pairs = build_rows(paths, names, out)
+        layout, _ = read_layout(out, ROW_TOP)
     except CheckError as error:
-        return verdict(label, [f"ring not checked, {error}"], "")
-    placed = f"{len(order)} cells in each of two rows, flipped row above, each cell drawn and mirrored"
-    return verdict(label, problems, f"{summary} ({placed})")
+        return unchecked("ring", label, str(error))
+
+    # each pair alone, in its own frame
+    problems, summaries = [], {}
+    for pair_label, pair_name in pairs:
+        found, summary = check_layout(layout, layout.cell(pair_name), ptap_bands=2, ntap_bands=1)
+        problems.extend(f"{pair_label}: {problem}" for problem in found)
+        summaries.setdefault(summary, []).append(pair_label)
+
+    placed = (f"{len(pairs)} row pairs of 2 x {2 * len(names)} cells, "
+              f"each cell first and last of both rows, drawn and mirrored")
+    if len(summaries) == 1:
+        return verdict(label, problems, f"{next(iter(summaries))} in each pair ({placed})")
+    each = "; ".join(f"{', '.join(labels)}: {summary}" for summary, labels in summaries.items())
+    return verdict(label, problems, f"{each} ({placed})")

@@ -9,9 +9,10 @@ from itertools import combinations
 import klayout.db as db
 
 from lugs import template as t
-from lugs.rings import CheckError, Verdict, box_text, read_layout
+from lugs.rings import CheckError, Verdict, box_text, read_layout, unchecked
 
 SPACING_FAIL = "SPACING FAIL"
+SENSES       = ("high", "low")
 
 
 # --------------------------------------------------------------
@@ -208,14 +209,16 @@ def node_list(nodes):
 
 def check_cell(path, name, nodes):
     """Verdict lines of one cell; one per opposite-sense pair."""
-    def fail(detail):
-        return [Verdict("spacing", name, False, SPACING_FAIL, detail)]
+    # a misspelt sense would count as the opposite of every other
+    wrong = [f"{node} '{sense}'" for node, sense in nodes.items() if sense not in SENSES]
+    if wrong:
+        return [unchecked("spacing", name, f"sense of {', '.join(wrong)} is neither high nor low")]
 
     try:
         layout, cell = read_layout(path, name)
         diffusions = node_diffusions(layout, cell, nodes)
     except CheckError as error:
-        return fail(f"spacing not checked, {error}")
+        return [unchecked("spacing", name, str(error))]
     dbu = layout.dbu
     limit = f"S_min {t.S_MIN / 1000:.3f} um"
 

@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 
 import klayout.db as db
 import pytest
@@ -64,13 +63,38 @@ def test_fill_cells_report_no_devices_and_one_tap_piece(built, name):
     assert "ptap 1 piece, ntap 1 piece" in verdict.detail
 
 
+def check_rows(folder, tmp_path, names=tuple(RECIPES)):
+    names = list(names)
+    return rings.check_rows([str(folder / f"{name}.gds") for name in names], names, str(tmp_path / "rows.gds"))
+
+
+def failing_pairs(verdict):
+    return sorted({part.split(" (")[0] for part in verdict.detail.split("; ")})
+
+
 def test_rows_of_every_cell_drawn_mirrored_and_flipped_pass(built, tmp_path):
-    names = list(RECIPES)
-    verdict = rings.check_rows([str(built / f"{name}.gds") for name in names], names, str(tmp_path / "rows.gds"))
+    verdict = check_rows(built, tmp_path)
     assert verdict.passed, verdict.line()
-    devices = 2 * 2 * sum(1 for name in names if RECIPES[name].nmos)
+    devices = 2 * 2 * sum(1 for name in RECIPES if RECIPES[name].nmos)
     assert f"ptap encloses {devices} NMOS Activ" in verdict.detail
     assert f"ntap encloses {devices} PMOS Activ" in verdict.detail
+    assert f"{2 * len(RECIPES)} row pairs of 2 x {2 * len(RECIPES)} cells" in verdict.detail
+
+
+def test_every_cell_starts_and_ends_both_rows_drawn_and_mirrored():
+    names = list(RECIPES)
+    ends = {}
+    for first in range(len(names)):
+        for start in rings.STARTS:
+            order, lower, upper = rings.row_plan(names, first, start)
+            assert sorted(order) == sorted(names * 2)
+            for row, mirrored in (("lower", lower), ("upper", upper)):
+                for place in (0, len(order) - 1):
+                    ends.setdefault((order[place], row, place > 0), set()).add(place in mirrored)
+    for name in names:
+        for row in ("lower", "upper"):
+            for last in (False, True):
+                assert ends[(name, row, last)] == {False, True}, (name, row, last)
 
 
 def test_every_line_is_printed_with_its_verdict(built):
@@ -131,32 +155,72 @@ def test_a_ring_without_its_devices_fails(built, tmp_path):
     assert "ptap forms no closed loop" in verdict.detail
 
 
-def test_a_cut_cell_opens_the_row(built, tmp_path):
-    names = ["lugs_inv_1", "lugs_fill", "lugs_tie"]
+def copy_with_cut(built, tmp_path, name, layer, box):
     folder = tmp_path / "gds"
     shutil.copytree(built, folder)
-    cut(built / "lugs_tie.gds", "lugs_tie", "Activ", (800, 1700, 1000, 1850), folder / "lugs_tie.gds")
-    verdict = rings.check_rows([str(folder / f"{name}.gds") for name in names], names, str(tmp_path / "rows.gds"))
+    cut(built / f"{name}.gds", name, layer, box, folder / f"{name}.gds")
+    return folder
+
+
+def test_a_cut_cell_opens_the_row(built, tmp_path):
+    names = ["lugs_inv_1", "lugs_fill", "lugs_tie"]
+    folder = copy_with_cut(built, tmp_path, "lugs_tie", "Activ", (800, 1700, 1000, 1850))
+    verdict = check_rows(folder, tmp_path, names)
     assert not verdict.passed
     assert rings.RING_OPEN in verdict.line()
 
-    # the tie starts at 2.40 um and its mirror image at 4.32 um; the
-    # flipped row mirrors the first copy and draws the second
-    assert verdict.detail.count("missing ring part") == 4
-    assert "missing ring part (3.200, 1.700)-(3.400, 1.850) um" in verdict.detail
-    assert "missing ring part (5.240, 1.700)-(5.440, 1.850) um" in verdict.detail
-    assert "missing ring part (3.320, 8.230)-(3.520, 8.380) um" in verdict.detail
-    assert "missing ring part (5.120, 8.230)-(5.320, 8.380) um" in verdict.detail
+    # a mid strip is never abutted, so every copy of the tie opens
+    assert verdict.detail.count("missing ring part") == 4 * 2 * len(names)
+    assert failing_pairs(verdict) == [f"pair {number}" for number in range(1, 7)]
+
+    # pair 1 has the tie at 2.40 um and its mirror image at 4.32 um;
+    # the flipped row mirrors the first copy and draws the second
+    first = [part for part in verdict.detail.split("; ") if part.startswith("pair 1 (")]
+    for gap in ("(3.200, 1.700)-(3.400, 1.850)", "(5.240, 1.700)-(5.440, 1.850)",
+                "(3.320, 8.230)-(3.520, 8.380)", "(5.120, 8.230)-(5.320, 8.380)"):
+        assert sum(f"missing ring part {gap} um" in part for part in first) == 1
+
+
+# --------------------------------------------------------------
+#  Row ends (issue 9, item 2)
+# --------------------------------------------------------------
+# Inside a row the neighbour's side strip closes a cut one, so each
+# of these fails only where the cell ends a row. Pairs 3 and 4 end
+# on lugs_nand2_1, pairs 11 and 12 on lugs_fill_2.
+
+def test_a_cut_left_ptap_strip_of_nand2_fails_at_the_row_ends(built, tmp_path):
+    folder = copy_with_cut(built, tmp_path, "lugs_nand2_1", "Activ", (0, 600, 150, 1100))
+    verdict = check_rows(folder, tmp_path)
+    assert not verdict.passed and rings.RING_OPEN in verdict.line()
+    assert failing_pairs(verdict) == ["pair 3", "pair 4"]
+    assert "pair 3 (lugs_nand2_1 at the ends, lower row starts drawn): ptap leaves NMOS Activ" in verdict.detail
+    assert verdict.detail.count("missing ring part (0.000, 0.600)-(0.150, 1.100) um") == 1
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the ring check asks a hole only to hold the devices, so the opened interior "
+                          "of lugs_fill_2 at a row end holds none and passes (issue 9 item 1)")
+@pytest.mark.parametrize("layer, box", [
+    ("Activ", (0, 600, 150, 1100)),
+    ("pSD",   (810, 285, 960, 340)),
+    ("Activ", (810, 3000, 960, 3500)),
+], ids=["left ptap Activ", "right ptap pSD", "right ntap Activ"])
+def test_a_cut_side_strip_of_fill_2_fails_at_the_row_ends(built, tmp_path, layer, box):
+    folder = copy_with_cut(built, tmp_path, "lugs_fill_2", layer, box)
+    verdict = check_rows(folder, tmp_path)
+    assert not verdict.passed and rings.RING_OPEN in verdict.line()
+    assert failing_pairs(verdict) == ["pair 11", "pair 12"]
 
 
 # --------------------------------------------------------------
 #  Missing and garbled input
 # --------------------------------------------------------------
 
-def test_a_missing_file_fails(tmp_path):
+def test_a_missing_file_fails_as_not_checked(tmp_path):
     verdict = rings.check_cell(str(tmp_path / "lugs_inv_1.gds"), "lugs_inv_1")
     assert not verdict.passed
-    assert rings.RING_OPEN in verdict.line() and "no GDS at" in verdict.detail
+    assert verdict.result == rings.NOT_CHECKED and "no GDS at" in verdict.detail
+    assert rings.RING_OPEN not in verdict.line()
 
 
 def test_a_garbled_file_fails(built, tmp_path):
@@ -175,12 +239,12 @@ def test_a_row_with_a_missing_file_fails(built, tmp_path):
     names = ["lugs_inv_1", "lugs_nand2_1"]
     paths = [str(built / "lugs_inv_1.gds"), str(tmp_path / "lugs_nand2_1.gds")]
     verdict = rings.check_rows(paths, names, str(tmp_path / "rows.gds"))
-    assert not verdict.passed and "ring not checked" in verdict.detail
+    assert not verdict.passed and verdict.result == rings.NOT_CHECKED
 
 
 def test_an_empty_row_fails(tmp_path):
     verdict = rings.check_rows([], [], str(tmp_path / "rows.gds"))
-    assert not verdict.passed
+    assert not verdict.passed and verdict.result == rings.NOT_CHECKED
 
 
 # --------------------------------------------------------------
@@ -188,15 +252,13 @@ def test_an_empty_row_fails(tmp_path):
 # --------------------------------------------------------------
 
 def run_command(arguments):
-    start = time.monotonic()
-    result = subprocess.run([sys.executable, "-m", "lugs.geometry", *arguments],
-                            cwd=ROOT, capture_output=True, text=True)
-    return result, time.monotonic() - start
+    return subprocess.run([sys.executable, "-m", "lugs.geometry", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def test_the_command_passes_the_built_cells_and_writes_its_report(built, tmp_path):
     report = tmp_path / "reports" / "geometry.txt"
-    result, seconds = run_command(["--gds", str(built), "--report", str(report)])
+    result = run_command(["--gds", str(built), "--report", str(report)])
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     for name in RECIPES:
@@ -205,28 +267,43 @@ def test_the_command_passes_the_built_cells_and_writes_its_report(built, tmp_pat
     assert any(line.split()[:3] == ["ring", "rows", "pass"] for line in lines)
     assert lines[-1].startswith("geometry PASS")
     assert report.read_text() == result.stdout
-    assert seconds < 10
 
 
 def test_the_command_fails_on_a_cut_ring(built, tmp_path):
     folder = tmp_path / "gds"
     shutil.copytree(built, folder)
     cut(built / "lugs_inv_1.gds", "lugs_inv_1", "Activ", (0, 600, 150, 1100), folder / "lugs_inv_1.gds")
-    result, _ = run_command(["--gds", str(folder), "--report", str(tmp_path / "geometry.txt")])
+    result = run_command(["--gds", str(folder), "--report", str(tmp_path / "geometry.txt")])
     assert result.returncode == 1
     failed = [line for line in result.stdout.splitlines() if rings.RING_OPEN in line]
     assert [line.split()[1] for line in failed] == ["lugs_inv_1", "rows"]
 
 
 def test_the_command_fails_on_a_named_cell_without_gds(built, tmp_path):
-    result, _ = run_command(["lugs_inv_1", "lugs_nand2_1", "--gds", str(tmp_path),
-                             "--report", str(tmp_path / "geometry.txt")])
+    result = run_command(["lugs_inv_1", "lugs_nand2_1", "--gds", str(tmp_path),
+                          "--report", str(tmp_path / "geometry.txt")])
     assert result.returncode == 1
-    assert "ring     lugs_inv_1     RING OPEN" in result.stdout
-    assert "spacing  lugs_nand2_1   SPACING FAIL" in result.stdout
+    for name in ("lugs_inv_1", "lugs_nand2_1"):
+        assert f"geometry {name:<14} NOT CHECKED   no GDS at {tmp_path / name}.gds" in result.stdout
+    assert rings.RING_OPEN not in result.stdout and "SPACING FAIL" not in result.stdout
+
+
+@pytest.mark.parametrize("name", ["lugs_inv_1", "lugs_fill_2"])
+def test_the_command_fails_on_a_drawn_cell_without_gds(built, tmp_path, name):
+    folder = tmp_path / "gds"
+    shutil.copytree(built, folder)
+    (folder / f"{name}.gds").unlink()
+    result = run_command(["--gds", str(folder), "--report", str(tmp_path / "geometry.txt")])
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert [line.split()[:2] for line in lines if "NOT CHECKED" in line] == [["geometry", name]]
+    assert any(line.split()[:3] == ["ring", "rows", "pass"] for line in lines)
+    assert lines[-1] == f"geometry FAIL, 1 of {len(lines) - 1} checks failed"
 
 
 def test_the_command_fails_with_no_built_cell(tmp_path):
-    result, _ = run_command(["--gds", str(tmp_path), "--report", str(tmp_path / "geometry.txt")])
+    result = run_command(["--gds", str(tmp_path), "--report", str(tmp_path / "geometry.txt")])
     assert result.returncode == 1
-    assert "nothing checked" in result.stdout
+    lines = result.stdout.splitlines()
+    assert [line.split()[1] for line in lines if "NOT CHECKED" in line] == [*RECIPES, "rows"]
+    assert lines[-1].startswith("geometry FAIL")

@@ -12,6 +12,7 @@ import pytest
 from lugs import geometry, recipes, spacing
 from lugs import template as t
 from lugs.recipes import RECIPES, Recipe
+from lugs.rings import NOT_CHECKED
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GRID  = 5
@@ -195,7 +196,7 @@ def test_a_built_cell_stripped_of_labels_fails(built, tmp_path):
     layout.cell("lugs_fill").shapes(layout.layer(*t.LAYERS["Metal1.text"])).clear()
     layout.write(str(tmp_path / "lugs_fill.gds"))
     verdicts = spacing.check_cell(str(tmp_path / "lugs_fill.gds"), "lugs_fill", {})
-    assert not verdicts[0].passed and spacing.SPACING_FAIL in verdicts[0].line()
+    assert not verdicts[0].passed and verdicts[0].result == NOT_CHECKED
 
 
 def test_an_unknown_node_fails(built):
@@ -229,6 +230,27 @@ def test_a_node_without_diffusion_fails(tmp_path):
 def test_a_missing_file_fails(tmp_path):
     verdicts = spacing.check_cell(str(tmp_path / "lugs_tie.gds"), "lugs_tie", RECIPES["lugs_tie"].nodes)
     assert not verdicts[0].passed and "no GDS at" in verdicts[0].detail
+    assert verdicts[0].result == NOT_CHECKED and spacing.SPACING_FAIL not in verdicts[0].line()
+
+
+# A misspelt sense once counted as the opposite of every other, so
+# "hgih" against "high" made a pair and "hgih" alone passed.
+@pytest.mark.parametrize("nodes, named", [
+    ({"HI": "hgih", "LO": "low"},  "HI 'hgih'"),
+    ({"HI": "high", "LO": "Low"},  "LO 'Low'"),
+    ({"HI": "high", "LO": ""},     "LO ''"),
+    ({"HI": "high", "LO": None},   "LO 'None'"),
+    ({"HI": "high", "LO": "high "}, "LO 'high '"),
+])
+def test_a_sense_other_than_high_or_low_fails(built, nodes, named):
+    verdicts = spacing.check_cell(str(built / "lugs_tie.gds"), "lugs_tie", nodes)
+    assert [(v.passed, v.result) for v in verdicts] == [(False, NOT_CHECKED)]
+    assert f"sense of {named} is neither high nor low" in verdicts[0].detail
+
+
+def test_every_recipe_sense_is_high_or_low():
+    for recipe in RECIPES.values():
+        assert set(recipe.nodes.values()) <= set(spacing.SENSES), recipe.name
 
 
 def test_a_garbled_file_fails(built, tmp_path):
@@ -241,6 +263,15 @@ def test_a_garbled_file_fails(built, tmp_path):
 # --------------------------------------------------------------
 #  Command
 # --------------------------------------------------------------
+
+def test_the_command_fails_on_a_misspelt_sense(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(recipes.RECIPES, "case", Recipe("case", sites=1, nodes={"A": "high", "B": "hgih"}))
+    write_case(tmp_path / "case.gds", "case", t.S_MIN, 0)
+    code = geometry.main(["case", "--gds", str(tmp_path), "--report", str(tmp_path / "geometry.txt")])
+    output = capsys.readouterr().out
+    assert code == 1
+    assert "spacing  case           NOT CHECKED   spacing not checked, sense of B 'hgih'" in output
+
 
 def test_the_command_fails_on_a_close_pair(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(recipes.RECIPES, "case", Recipe("case", sites=1, nodes=case_nodes()))

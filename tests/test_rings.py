@@ -69,7 +69,12 @@ def check_rows(folder, tmp_path, names=tuple(RECIPES)):
 
 
 def failing_pairs(verdict):
-    return sorted({part.split(" (")[0] for part in verdict.detail.split("; ")})
+    return sorted({part.split(" (")[0] for part in verdict.detail.split("; ")}, key=lambda pair: int(pair.split()[1]))
+
+
+def pairs_ending_on(name, names=tuple(RECIPES)):
+    number = 2 * list(names).index(name) + 1
+    return [f"pair {number}", f"pair {number + 1}"]
 
 
 def test_rows_of_every_cell_drawn_mirrored_and_flipped_pass(built, tmp_path):
@@ -185,15 +190,15 @@ def test_a_cut_cell_opens_the_row(built, tmp_path):
 #  Row ends (issue 9, item 2)
 # --------------------------------------------------------------
 # Inside a row the neighbour's side strip closes a cut one, so each
-# of these fails only where the cell ends a row. Pairs 3 and 4 end
-# on lugs_nand2_1, pairs 11 and 12 on lugs_fill_2.
+# of these fails only in the two row pairs that end on the cell.
 
 def test_a_cut_left_ptap_strip_of_nand2_fails_at_the_row_ends(built, tmp_path):
     folder = copy_with_cut(built, tmp_path, "lugs_nand2_1", "Activ", (0, 600, 150, 1100))
     verdict = check_rows(folder, tmp_path)
     assert not verdict.passed and rings.RING_OPEN in verdict.line()
-    assert failing_pairs(verdict) == ["pair 3", "pair 4"]
-    assert "pair 3 (lugs_nand2_1 at the ends, lower row starts drawn): ptap leaves NMOS Activ" in verdict.detail
+    drawn, _ = pairs_ending_on("lugs_nand2_1")
+    assert failing_pairs(verdict) == pairs_ending_on("lugs_nand2_1")
+    assert f"{drawn} (lugs_nand2_1 at the ends, lower row starts drawn): ptap leaves NMOS Activ" in verdict.detail
     assert verdict.detail.count("missing ring part (0.000, 0.600)-(0.150, 1.100) um") == 1
 
 
@@ -209,7 +214,7 @@ def test_a_cut_side_strip_of_fill_2_fails_at_the_row_ends(built, tmp_path, layer
     folder = copy_with_cut(built, tmp_path, "lugs_fill_2", layer, box)
     verdict = check_rows(folder, tmp_path)
     assert not verdict.passed and rings.RING_OPEN in verdict.line()
-    assert failing_pairs(verdict) == ["pair 11", "pair 12"]
+    assert failing_pairs(verdict) == pairs_ending_on("lugs_fill_2")
 
 
 # --------------------------------------------------------------

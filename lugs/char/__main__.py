@@ -14,15 +14,17 @@ from lugs.char.measure import MeasureError
 from lugs.recipes import RECIPES
 
 # Characterised in the order of the library's cell list
-CELLS = ["lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie", "lugs_fill", "lugs_fill_2"]
+CELLS     = ["lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie", "lugs_fill", "lugs_fill_2"]
+
+# The netlists that signoff extract writes, and no other
+EXTRACTED = "build/extracted"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lugs.char")
     parser.add_argument("cells", nargs="*", help="cells (default: all drawn cells)")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default: the CI corners")
-    parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="default: nproc")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
@@ -35,25 +37,31 @@ def main(argv=None):
     if args.workers < 1:
         print("char: at least one worker is needed", file=sys.stderr)
         return 2
-    netlists = {name: os.path.join(args.netlists, f"{name}.spice") for name in names}
+
+    # stale Liberty of every asked corner goes first
+    corners = [CORNERS[name] for name in args.corner or CI_CORNERS]
+    targets = {corner.name: os.path.join(args.out, f"lugs_{corner.name}.lib") for corner in corners}
+    for path in targets.values():
+        if os.path.exists(path):
+            os.remove(path)
+
+    netlists = {name: os.path.join(EXTRACTED, f"{name}.spice") for name in names}
     missing = [path for path in netlists.values() if not os.path.isfile(path)]
     if missing:
         print(f"char: no extracted netlist {', '.join(missing)}; run signoff extract first", file=sys.stderr)
         return 2
 
     os.makedirs(args.out, exist_ok=True)
-    for corner_name in args.corner or CI_CORNERS:
-        corner = CORNERS[corner_name]
+    for corner in corners:
         started = time.monotonic()
         try:
             results = characterise(names, corner, netlists, os.path.join(args.work, corner.name), args.workers)
         except MeasureError as error:
             print(f"char: {corner.name}: {error}", file=sys.stderr)
             return 1
-        path = os.path.join(args.out, f"lugs_{corner.name}.lib")
-        with open(path, "w") as handle:
+        with open(targets[corner.name], "w") as handle:
             handle.write(library(f"lugs_{corner.name}", corner, [results[name] for name in names]))
-        print(f"char: wrote {path} in {time.monotonic() - started:.0f} s")
+        print(f"char: wrote {targets[corner.name]} in {time.monotonic() - started:.0f} s")
     return 0
 
 

@@ -7,14 +7,27 @@ import re
 import subprocess
 from dataclasses import dataclass, field
 
-from lugs.char.corners import OPTIONS, SPICEINIT, model_lines
+from lugs.char.corners import LEAKAGE_OPTIONS, SPICEINIT, model_lines, transient_options
 from lugs.char.measure import MeasureError
 
 # Share of the full swing that the index slew spans (20 % to 80 %)
-SLEW_SHARE = 0.6
-START      = 0.1e-9
-TAIL       = 0.02e-9
-TIMEOUT    = 600
+SLEW_SHARE     = 0.6
+START          = 0.1e-9
+TAIL           = 0.02e-9
+
+# Largest time step of a transient, a share of the settling window
+# ngspice shortens the step on the edges by its truncation error,
+# so a step tied to the window keeps a transient near 1000 time
+# points at any load. A step tied to the input ramp took up to 45
+# times as many, and its tables were within 0.6 % in delay and
+# slew and 1.5 % in energy of these.
+STEPS_PER_WINDOW = 400
+LEAST_STEP       = 0.5e-12
+LARGEST_STEP     = 20e-12
+
+# Count limits of one transient
+MOST_STEPS       = 5000
+MOST_POINTS      = 20000
 
 
 @dataclass
@@ -61,10 +74,10 @@ def ports(netlist, cell):
 #  Decks
 # --------------------------------------------------------------
 
-def header(job, title):
+def header(job, title, options):
     corner = job.corner
     names = " ".join(name.lower() for name in ports(job.netlist, job.cell))
-    return [f"* {title}", *model_lines(corner), OPTIONS, f".temp {corner.temp}",
+    return [f"* {title}", *model_lines(corner), options, f".temp {corner.temp}",
             f".include \"{os.path.abspath(job.netlist)}\"",
             f"xdut {names} {job.cell}",
             f"vvdd vdd 0 {corner.vdd}",
@@ -84,26 +97,40 @@ def edges(point, vdd, first_high):
 
 
 def step(point):
-    return max(0.2e-12, min(2e-12, point.ramp / 40))
+    return max(LEAST_STEP, min(LARGEST_STEP, point.window / STEPS_PER_WINDOW))
+
+
+def steps(point):
+    """Time steps of one transient; more than MOST_STEPS fails the point."""
+    _, _, stop = edges(point, 0.0, True)
+    count = stop / step(point)
+    if count > MOST_STEPS:
+        raise MeasureError(f"{count:.0f} time steps of {step(point):.3g} s to {stop:.3g} s exceed the "
+                           f"limit of {MOST_STEPS}")
+    return count
 
 
 def transient_deck(job, outputs):
     vdd = job.corner.vdd
-    lines = header(job, f"{job.cell} {job.pin} at {job.corner.name}")
+    lines = header(job, f"{job.cell} {job.pin} at {job.corner.name}", transient_options(vdd))
     pin = job.pin.lower()
     wave, _, _ = edges(job.points[0], vdd, True)
-    lines.append(f"vin {pin} 0 pwl({' '.join(f'{value:.6g}' for value in wave)})")
+    lines.append(f"vin {pin} 0 pwl({' '.join(f'{value:.12g}' for value in wave)})")
     for name, value in sorted(job.side.items()):
         lines.append(f"vside_{name.lower()} {name.lower()} 0 {vdd if value else 0}")
     for output in outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.points[0].load:.6g}")
-    lines += [".control", "set wr_singlescale"]
+
+    # ngspice pauses a transient on reaching the time point after
+    # MOST_POINTS and says so; check_output fails the run on that.
+    lines += [".control", "set wr_singlescale", f"stop after {MOST_POINTS + 1}"]
     for index, point in enumerate(job.points):
+        steps(point)
         wave, _, stop = edges(point, vdd, True)
         for output in outputs:
             lines.append(f"alter cload_{output.lower()} = {point.load:.6g}")
-        lines.append(f"alter @vin[pwl] = [ {' '.join(f'{value:.6g}' for value in wave)} ]")
-        lines.append(f"tran {step(point):.4g} {stop:.6g} 0 {step(point):.4g}")
+        lines.append(f"alter @vin[pwl] = [ {' '.join(f'{value:.12g}' for value in wave)} ]")
+        lines.append(f"tran {step(point):.4g} {stop:.12g} 0 {step(point):.4g}")
         saved = " ".join([f"v({pin})"] + [f"v({output.lower()})" for output in outputs] + ["i(vvdd)", "i(vin)"])
         lines.append(f"wrdata point_{index}.txt {saved}")
         lines.append("destroy all")
@@ -113,7 +140,7 @@ def transient_deck(job, outputs):
 
 def leakage_deck(job, inputs):
     vdd = job.corner.vdd
-    lines = header(job, f"{job.cell} leakage at {job.corner.name}")
+    lines = header(job, f"{job.cell} leakage at {job.corner.name}", LEAKAGE_OPTIONS)
     for name in inputs:
         lines.append(f"vin_{name.lower()} {name.lower()} 0 0")
     lines += [".control"]
@@ -129,7 +156,7 @@ def leakage_deck(job, inputs):
 #  Runs
 # --------------------------------------------------------------
 
-def run(folder, deck, timeout=TIMEOUT):
+def run(folder, deck):
     os.makedirs(folder, exist_ok=True)
     for name in os.listdir(folder):
         os.remove(os.path.join(folder, name))
@@ -138,12 +165,9 @@ def run(folder, deck, timeout=TIMEOUT):
     with open(os.path.join(folder, "bench.sp"), "w") as handle:
         handle.write(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice in {folder} did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(output)
@@ -154,6 +178,8 @@ def run(folder, deck, timeout=TIMEOUT):
 def check_output(code, output, folder):
     if code != 0:
         raise MeasureError(f"ngspice in {folder} exited {code}: {output[-800:]}")
+    if "simulation interrupted" in output or "condition met: stop" in output:
+        raise MeasureError(f"ngspice in {folder} stopped a transient at its limit of {MOST_POINTS} time points")
     for sign in ("Error", "error:", "Timestep too small", "singular matrix", "simulation(s) aborted",
                  "no such vector", "could not find"):
         if sign in output:
@@ -161,7 +187,8 @@ def check_output(code, output, folder):
             raise MeasureError(f"ngspice in {folder} reported '{line.strip()}'")
 
 
-def read_leakage(output, count, vdd):
+def read_leakage(output, labels, vdd):
+    """Leakage power of each state, in the order of labels; each must be printed and above zero."""
     values = {}
     current = None
     for line in output.splitlines():
@@ -176,7 +203,10 @@ def read_leakage(output, count, vdd):
             except ValueError:
                 raise MeasureError(f"unreadable leakage current '{line.strip()}'") from None
             current = None
-    missing = [index for index in range(count) if index not in values]
+    missing = [labels[index] for index in range(len(labels)) if index not in values]
     if missing:
-        raise MeasureError(f"leakage of state(s) {missing} was not printed")
-    return [values[index] for index in range(count)]
+        raise MeasureError(f"leakage of state(s) {', '.join(missing)} was not printed")
+    for index, label in enumerate(labels):
+        if not values[index] > 0:
+            raise MeasureError(f"leakage of state {label} is {values[index]:.4g} W, not above zero")
+    return [values[index] for index in range(len(labels))]

@@ -13,10 +13,10 @@ from lugs.char.measure import (MeasureError, charge, crossing, read_wrdata, sett
 from lugs.recipes import RECIPES
 
 # --------------------------------------------------------------
-#  Index values of drive 1
+#  Index values
 # --------------------------------------------------------------
-# Loads span a fanout of 1 to 16 of the cell's largest input
-# capacitance; slews double from 8 ps to 512 ps.
+# Each cell's loads span a fanout of 1 to 16 of its own largest
+# input capacitance; slews double from 8 ps to 512 ps.
 
 FANOUTS        = (1, 1.6, 2.5, 4, 6.3, 10, 16)
 SLEWS          = (0.008e-9, 0.016e-9, 0.032e-9, 0.064e-9, 0.128e-9, 0.256e-9, 0.512e-9)
@@ -60,43 +60,86 @@ def window(corner, slew, load):
 
 def measure_point(path, job, point, output, rising_output_first):
     vdd = job.corner.vdd
-    time, waves = read_wrdata(path, ["in", "out", "ivdd", "iin"])
-    _, (first, second), stop = bench.edges(point, vdd, True)
-    found = {}
-    for start, input_rises, output_rises in ((first, True, rising_output_first),
-                                             (second, False, not rising_output_first)):
-        end = start + point.ramp + point.window
-        settle = [value for t, value in zip(time, waves["out"]) if t <= end]
-        if not settled(settle, vdd, output_rises):
-            raise MeasureError(f"{job.cell} {job.pin}: output {output} has not settled {point.window:.3g} s "
-                               f"after the edge at slew {point.slew:.3g} s and load {point.load:.3g} F")
-        t_in = crossing(time, waves["in"], vdd / 2, input_rises, start, end)
-        t_out = crossing(time, waves["out"], vdd / 2, output_rises, start, end)
-        slew = transition(time, waves["out"], vdd, output_rises, start, end)
+    edge = "rise" if rising_output_first else "fall"
+    try:
+        time, waves = read_wrdata(path, ["in", "out", "ivdd", "iin"])
+        _, (first, second), stop = bench.edges(point, vdd, True)
+        if time[-1] < stop * (1 - 1e-9):
+            raise MeasureError(f"waveform {path} ends at {time[-1]:.4g} s, before its stop at {stop:.4g} s")
+        found = {}
+        for start, input_rises, output_rises in ((first, True, rising_output_first),
+                                                 (second, False, not rising_output_first)):
+            edge = "rise" if output_rises else "fall"
+            end = start + point.ramp + point.window
+            settle = [value for t, value in zip(time, waves["out"]) if t <= end]
+            if not settled(settle, vdd, output_rises):
+                raise MeasureError(f"output has not settled {point.window:.3g} s after the edge")
+            t_in = crossing(time, waves["in"], vdd / 2, input_rises, start, end)
+            t_out = crossing(time, waves["out"], vdd / 2, output_rises, start, end)
+            slew = transition(time, waves["out"], vdd, output_rises, start, end)
 
-        # energy from VDD less leakage and, on a rise, the load's CV2
-        # The leakage current is read a little before the next edge,
-        # because the sample at the edge itself may already move.
-        leak = -value_at(time, waves["ivdd"], end - QUIET * point.window) * vdd
-        energy = -charge(time, waves["ivdd"], start, end) * vdd - leak * (end - start)
-        if output_rises:
-            energy -= point.load * vdd * vdd
-        gate = abs(charge(time, waves["iin"], start, end))
-        found["rise" if output_rises else "fall"] = Edge(t_out - t_in, slew, energy, gate)
-    return found
+            # energy from VDD less leakage and, on a rise, the load's CV2
+            # The leakage current is read a little before the next edge,
+            # because the sample at the edge itself may already move.
+            leak = -value_at(time, waves["ivdd"], end - QUIET * point.window) * vdd
+            energy = -charge(time, waves["ivdd"], start, end) * vdd - leak * (end - start)
+            if output_rises:
+                energy -= point.load * vdd * vdd
+            gate = abs(charge(time, waves["iin"], start, end))
+            found[edge] = Edge(t_out - t_in, slew, energy, gate)
+        return found
+    except MeasureError as error:
+        raise MeasureError(f"{where(job, output, edge, point)}: {error}") from None
+
+
+def where(job, output, edge, point):
+    """Cell, arc, output edge and grid point, for failures."""
+    side = f" when {logic.when(job.side)}" if job.side else ""
+    return (f"{job.cell} {job.pin} to {output}{side}, {edge} at slew {point.slew:.3g} s "
+            f"and load {point.load:.3g} F")
+
+
+def failed_point(job, output, rising_output_first):
+    """The first grid point whose waveform is missing or short, and its edge; None if all are whole."""
+    for index, point in enumerate(job.points):
+        _, (_, second), stop = bench.edges(point, job.corner.vdd, True)
+        try:
+            time, _ = read_wrdata(os.path.join(job.folder, f"point_{index}.txt"), ["in", "out", "ivdd", "iin"])
+            reached = time[-1]
+        except MeasureError:
+            reached = 0.0
+        if reached < stop * (1 - 1e-9):
+            output_rises = rising_output_first if reached < second else not rising_output_first
+            return where(job, output, "rise" if output_rises else "fall", point)
+    return None
 
 
 def run_transient(arguments):
     job, output, rising_output_first = arguments
-    bench.run(job.folder, bench.transient_deck(job, [output]))
+    for point in job.points:
+        try:
+            bench.steps(point)
+        except MeasureError as error:
+            raise MeasureError(f"{where(job, output, 'rise and fall', point)}: {error}") from None
+    try:
+        bench.run(job.folder, bench.transient_deck(job, [output]))
+    except MeasureError as error:
+        place = failed_point(job, output, rising_output_first)
+        if place is None:
+            place = f"{job.cell} {job.pin} to {output}, one of {len(job.points)} grid points"
+        raise MeasureError(f"{place}: {error}") from None
     return [measure_point(os.path.join(job.folder, f"point_{index}.txt"), job, point, output, rising_output_first)
             for index, point in enumerate(job.points)]
 
 
 def run_leakage(arguments):
     job, inputs = arguments
-    output = bench.run(job.folder, bench.leakage_deck(job, inputs))
-    return bench.read_leakage(output, len(job.states), job.corner.vdd)
+    try:
+        output = bench.run(job.folder, bench.leakage_deck(job, inputs))
+        return bench.read_leakage(output, [logic.when(state) or "(no input)" for state in job.states],
+                                  job.corner.vdd)
+    except MeasureError as error:
+        raise MeasureError(f"{job.cell} leakage: {error}") from None
 
 
 # --------------------------------------------------------------
@@ -151,6 +194,10 @@ def characterise(names, corner, netlists, folder, workers):
         results[name].tables[(output, pin)] = worst_tables(by_state)
 
     # leakage in every input state
+    # A fill cell is skipped: its extracted netlist holds only the
+    # rail capacitance, which draws no current at DC, and a leakage
+    # of zero is not written. Its bench in signoff/lugs.toml prints
+    # that rail current.
     jobs = []
     for name in names:
         recipe = RECIPES[name]

@@ -44,9 +44,29 @@ def model_lines(corner):
             f".include {models}/sg13g2_bondpad.lib"]
 
 
-# Options and start-up lines of signoff's own ngspice decks
-OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=4e-10 seed=1"
+# --------------------------------------------------------------
+#  ngspice options of signoff's decks
+# --------------------------------------------------------------
+# Transients take the options of signoff's arcs decks. Their abstol
+# is the current that charges signoff's 2 fF reference load to vdd
+# within its 2 ns vector step, divided by 1000. The leakage deck
+# takes the options of signoff's leakage deck. itl4 and itl1 bound
+# the Newton iterations of a time point and of an operating point.
 
+REFERENCE_LOAD = 2e-15
+REFERENCE_STEP = 2e-9
+SEED           = 1
+
+
+def transient_options(vdd):
+    abstol = REFERENCE_LOAD * vdd / REFERENCE_STEP / 1000
+    return (f".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g} "
+            f"itl4=10 seed={SEED}")
+
+
+LEAKAGE_OPTIONS = f".option klu abstol=1e-9 vntol=1e-5 itl1=1000 seed={SEED}"
+
+# Start-up lines of signoff's ngspice runs
 SPICEINIT = ["set num_threads=1",
              "set ng_nomodcheck",
              "set norefvalue",

@@ -2,6 +2,8 @@
 #  liberty.py  Liberty text from characterised LUGS cells
 # ==============================================================
 
+import re
+
 from lugs import template as t
 from lugs.char import logic
 from lugs.char.cell import SLEWS
@@ -42,12 +44,8 @@ def header(name, corner):
             "  pulling_resistance_unit : \"1kohm\";",
             "  time_unit : \"1ns\";",
             "  voltage_unit : \"1V\";",
-            "  default_cell_leakage_power : 0;",
             "  default_fanout_load : 1;",
-            "  default_inout_pin_cap : 0.002;",
-            "  default_input_pin_cap : 0.002;",
-            "  default_output_pin_cap : 0;",
-            "  default_max_transition : 1;",
+            f"  default_max_transition : {number(SLEWS[-1] / NS)};",
             "  input_threshold_pct_fall : 50;",
             "  input_threshold_pct_rise : 50;",
             "  output_threshold_pct_fall : 50;",
@@ -148,8 +146,7 @@ class LibertyError(ValueError):
 
 
 def read_delays(path):
-    """cell -> (output, pin) -> {"cell_rise": rows, "cell_fall": rows} from a LUGS Liberty."""
-    import re
+    """cell -> (output, pin) -> {"cell_rise": rows, "cell_fall": rows, "index_1": slews, "index_2": loads}."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -179,5 +176,13 @@ def read_delays(path):
                         raise LibertyError(f"{path}: unreadable {kind} of {match.group(1)}") from None
                     if len(tables[kind]) != len(SLEWS) or any(len(row) != len(SLEWS) for row in tables[kind]):
                         raise LibertyError(f"{path}: {kind} of {match.group(1)} is not 7 x 7")
+                    for axis in ("index_1", "index_2"):
+                        listed = re.search(rf"{axis} \(\"([^\"]*)\"\);", block.group(1))
+                        try:
+                            tables[axis] = [float(value) for value in listed.group(1).split(",")]
+                        except (AttributeError, ValueError):
+                            raise LibertyError(f"{path}: {kind} of {match.group(1)} has no readable {axis}") from None
+                        if len(tables[axis]) != len(SLEWS):
+                            raise LibertyError(f"{path}: {axis} of {match.group(1)} does not hold 7 values")
                 arcs[(pin.group(1), timing.group(1))] = tables
     return found

@@ -9,9 +9,18 @@ import tempfile
 
 import gdstk
 
-from lugs import template as t
-from lugs.rules import nm
-from lugs.recipes import RECIPES
+# The rule table checks its entries when it is imported, before main
+# runs; report a bad entry as the generator's own error.
+try:
+    from lugs import template as t
+    from lugs.rules import GRID_UM, nm
+    from lugs.recipes import RECIPES
+except ValueError as error:
+    if __name__ != "__main__" or type(error).__module__ != "lugs.rules":
+        raise
+    sys.exit(f"generate: {error}")
+
+GRID = round(GRID_UM * 1000)
 
 
 class RecipeError(ValueError):
@@ -77,7 +86,7 @@ def contact_stack(lo, hi):
     if count < 1:
         return []
     span = count * t.CONTACT + (count - 1) * t.CONTACT_SPACE
-    first = lo + (hi - lo - span) // 2 // 5 * 5
+    first = lo + (hi - lo - span) // 2 // GRID * GRID
     return [first + i * t.CONTACT_PITCH for i in range(count)]
 
 
@@ -88,8 +97,8 @@ def draw_row(drawing, recipe, row, kind):
     limit = t.NMOS_WIDTH_MAX if kind == "nmos" else t.PMOS_WIDTH_MAX
     if not 0 < row.width <= limit:
         raise RecipeError(f"{name}: {kind} width {row.width} nm does not fit the template (at most {limit} nm)")
-    if row.width % 5:
-        raise RecipeError(f"{name}: {kind} width {row.width} nm is off the 5 nm grid")
+    if row.width % GRID:
+        raise RecipeError(f"{name}: {kind} width {row.width} nm is off the {GRID} nm grid")
 
     x0 = recipe.start
     x1 = recipe.column(len(row.nets) - 1) + t.COLUMN_END
@@ -150,6 +159,8 @@ def draw_row(drawing, recipe, row, kind):
             drawing.box("GatPoly", left, pad_poly[0], right, y1 + nm("Gat.c"))
         drawing.box("GatPoly", min(left, pad_left), pad_poly[0], max(right, pad_right), pad_poly[1])
         drawing.box("Cont", x - t.CONTACT // 2, pad[0], x + t.CONTACT // 2, pad[1])
+        middle = (pad[0] + pad[1]) // 2
+        drawing.wire_box(net, x - t.WIRE // 2, middle - t.WIRE_END, x + t.WIRE // 2, middle + t.WIRE_END)
     return ends
 
 
@@ -160,28 +171,39 @@ def draw_row(drawing, recipe, row, kind):
 def resolve(point, ends):
     x, y = point
     if y == "npad":
-        return x, (t.NMOS_PAD[0] + t.NMOS_PAD[1]) // 2
+        return x, t.NMOS_PAD_MID
     if y == "ppad":
-        return x, (t.PMOS_PAD[0] + t.PMOS_PAD[1]) // 2
+        return x, t.PMOS_PAD_MID
     if y in ("N", "P"):
         return x, ends[y][x]
+    if isinstance(y, tuple):
+        row, column = y
+        return x, ends[row][column]
     return x, y
 
 
+# Wire ends need no contact enclosure of their own: each lands on a
+# contact column or a gate pad, whose Metal1 encloses the contacts.
 def draw_wire(drawing, net, points):
     half = t.WIRE // 2
-    for index, ((xa, ya), (xb, yb)) in enumerate(zip(points, points[1:])):
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
         if xa != xb and ya != yb:
             raise RecipeError(f"{drawing.name}: wire of {net} bends off the axes")
-        first, last = index == 0, index == len(points) - 2
-        start = t.WIRE_END if first else half
-        stop = t.WIRE_END if last else half
-        if xa == xb:
-            sign = 1 if yb >= ya else -1
-            drawing.wire_box(net, xa - half, ya - sign * start, xa + half, yb + sign * stop)
-        else:
-            sign = 1 if xb >= xa else -1
-            drawing.wire_box(net, xa - sign * start, ya - half, xb + sign * stop, ya + half)
+        drawing.wire_box(net, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+# Boxes of all nets are merged as drawn, since M1.d sees only shapes;
+# a piece that joins two nets is left for LVS to find.
+def check_area(drawing):
+    boxes = [gdstk.rectangle((x0, y0), (x1, y1)) for _, (x0, y0, x1, y1) in drawing.metal]
+    pieces = sorted(gdstk.boolean(boxes, [], "or"), key=lambda piece: tuple(reversed(piece.bounding_box()[0])))
+    for piece in pieces:
+        if piece.area() < nm("M1.d"):
+            (x0, y0), _ = piece.bounding_box()
+            nets = sorted({net for net, (left, bottom, right, top) in drawing.metal
+                           if piece.contain(((left + right) / 2, (bottom + top) / 2))})
+            raise RecipeError(f"{drawing.name}: Metal1 of {' and '.join(nets)} at ({x0:.0f}, {y0:.0f}) nm covers "
+                              f"{piece.area():.0f} nm2, under M1.d ({nm('M1.d')} nm2)")
 
 
 # --------------------------------------------------------------
@@ -200,6 +222,7 @@ def draw(recipe):
                 draw_wire(drawing, net, [resolve(point, ends) for point in points])
             except KeyError as error:
                 raise RecipeError(f"{recipe.name}: wire of {net} starts at no contact column {error}") from None
+    check_area(drawing)
     pins = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
     for net in sorted(pins):
         boxes = [box for name, box in drawing.metal if name == net]

@@ -4,7 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from lugs.template import COLUMN_END, COLUMN_PITCH, JOG_LOW, WIRE, WIRE_SPACE, metal2_track
+from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, PAD_INNER, PMOS_JOG, PMOS_JOG_LIFT, WIRE,
+                           WIRE_SPACE, metal2_track)
 
 # Centre distance of two Metal1 wires at minimum space
 CLEAR = WIRE + WIRE_SPACE
@@ -39,8 +40,17 @@ class Recipe:
         return self.start + COLUMN_END + index * COLUMN_PITCH
 
 
-def strap(net, x):
-    return (net, [(x, "npad"), (x, "ppad")])
+def column_on_track(index, track):
+    """Start of the finger rows that puts contact column index on a Metal2 track."""
+    return metal2_track(track) - COLUMN_END - index * COLUMN_PITCH
+
+
+def strap(net, track, pad=None):
+    """Input pin: a strap on a Metal2 track joining the two gate pads of net."""
+    x = metal2_track(track)
+    if pad is None or pad == x:
+        return (net, [(x, "npad"), (x, "ppad")])
+    return (net, [(pad, "npad"), (x, "npad"), (x, "ppad"), (pad, "ppad")])
 
 
 # --------------------------------------------------------------
@@ -48,7 +58,7 @@ def strap(net, x):
 # --------------------------------------------------------------
 
 def inverter():
-    recipe = Recipe("lugs_inv_1", sites=4, start=540,
+    recipe = Recipe("lugs_inv_1", sites=4, start=column_on_track(1, 2),
                     inputs=("A",), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("not", "Y", "A")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit inverter's, until the sizing study")
@@ -56,7 +66,7 @@ def inverter():
     recipe.pmos = Row(1120, ["VDD", "Y"], ["A"])
     y = recipe.column(1)
     recipe.pads = {"A": metal2_track(1)}
-    recipe.wires = [strap("A", metal2_track(1)),
+    recipe.wires = [strap("A", 1),
                     ("Y", [(y, "N"), (y, "P")])]
     return recipe
 
@@ -66,17 +76,19 @@ def inverter():
 # --------------------------------------------------------------
 
 def nand2():
-    recipe = Recipe("lugs_nand2_1", sites=5, start=520,
+    recipe = Recipe("lugs_nand2_1", sites=5, start=column_on_track(1, 2),
                     inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("nand", "Y", "A", "B")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's, until the sizing study")
     recipe.nmos = Row(740,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
     recipe.pmos = Row(1120, ["VDD", "Y", "VDD"], ["B", "A"])
     c1, c2 = recipe.column(1), recipe.column(2)
-    a = c2 + CLEAR
-    recipe.pads = {"B": metal2_track(1), "A": a}
-    recipe.wires = [strap("B", metal2_track(1)), strap("A", a),
-                    ("Y", [(c2, "N"), (c2, JOG_LOW), (c1, JOG_LOW), (c1, "P")])]
+
+    # Y crosses to the PMOS drain over the bare n1 column, below the
+    # pad band, so that the A strap can sit right of it.
+    recipe.pads = {"B": metal2_track(1), "A": metal2_track(3)}
+    recipe.wires = [strap("B", 1), strap("A", 3),
+                    ("Y", [(c2, "N"), (c1, ("N", c2)), (c1, "P")])]
     return recipe
 
 
@@ -85,18 +97,21 @@ def nand2():
 # --------------------------------------------------------------
 
 def aoi21():
-    recipe = Recipe("lugs_aoi21_1", sites=6, start=560,
+    # The B pad sits left of the PMOS Y column, as near the side strip
+    # as its poly may come; that column sets the start.
+    recipe = Recipe("lugs_aoi21_1", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
                     inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("and", "both", "A1", "A2"), ("nor", "Y", "both", "B")],
                     sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's, until the sizing study")
     recipe.nmos = Row(740,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))
-    recipe.pmos = Row(1120, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: 3410})
+    recipe.pmos = Row(1120, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: PMOS_JOG_LIFT})
     c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)
     b, a1 = c0 - CLEAR, c1 + CLEAR
+    y = metal2_track(1)
     recipe.pads = {"B": b, "A1": a1, "A2": c3}
-    recipe.wires = [strap("B", b), strap("A1", a1), strap("A2", c3),
-                    ("Y",  [(c1, "N"), (c1, JOG_LOW), (c0, JOG_LOW), (c0, "P")]),
-                    ("n2", [(c1, 3100), (c3, 3100)])]
+    recipe.wires = [strap("B", 0, b), strap("A1", 3, a1), strap("A2", 4, c3),
+                    ("Y",  [(c1, "N"), (c1, JOG_LOW), (y, JOG_LOW), (y, ("P", c0))]),
+                    ("n2", [(c1, PMOS_JOG), (c3, PMOS_JOG)])]
     return recipe
 
 
@@ -105,15 +120,16 @@ def aoi21():
 # --------------------------------------------------------------
 
 def tie():
-    recipe = Recipe("lugs_tie", sites=4, start=540,
+    recipe = Recipe("lugs_tie", sites=4, start=column_on_track(1, 2),
                     outputs=("HI", "LO"), nodes={"HI": "high", "LO": "low"},
                     logic=[("buf", "HI", "1'b1"), ("buf", "LO", "1'b0")],
                     sizing="Wn 0.74 and Wp 1.12 um, the inverter's fingers, near the kit ties' output devices")
     recipe.nmos = Row(740,  ["LO", "VSS"], ["HI"])
     recipe.pmos = Row(1120, ["VDD", "HI"], ["LO"])
     c0, c1 = recipe.column(0), recipe.column(1)
-    recipe.pads = {"HI": c1, "LO": c0}
-    recipe.wires = [("LO", [(c0, "N"), (c0, "ppad")]),
+    lo = metal2_track(1)
+    recipe.pads = {"HI": c1, "LO": lo}
+    recipe.wires = [("LO", [(c0, "N"), (c0, JOG_LOW), (lo, JOG_LOW), (lo, "ppad")]),
                     ("HI", [(c1, "P"), (c1, "npad")])]
     return recipe
 

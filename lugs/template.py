@@ -97,17 +97,24 @@ PMOS_PAD       = (NTAP_MID[1] + nm("Gat.d") + nm("Cnt.d"),
                   NTAP_MID[1] + nm("Gat.d") + nm("Cnt.d") + CONTACT)
 NMOS_PAD_POLY  = (NMOS_PAD[0] - nm("Cnt.d"), NMOS_PAD[1] + nm("Cnt.d"))
 PMOS_PAD_POLY  = (PMOS_PAD[0] - nm("Cnt.d"), PMOS_PAD[1] + nm("Cnt.d"))
+NMOS_PAD_MID   = (NMOS_PAD[0] + NMOS_PAD[1]) // 2
+PMOS_PAD_MID   = (PMOS_PAD[0] + PMOS_PAD[1]) // 2
 PAD_POLY       = CONTACT + 2 * nm("Cnt.d")
 
 WIRE           = nm("M1.a")
 WIRE_SPACE     = nm("M1.b")
 WIRE_END       = CONTACT // 2 + nm("M1.c1")
-WIRE_MIN_SPAN  = -(-nm("M1.d") // (WIRE * 5)) * 5
 
 # Diffusion contacts stop short of the pad band so that a contact
 # bar under a pad keeps Metal1 spacing to the pad's strap.
 NMOS_CONTACT_TOP    = NMOS_PAD[0] - nm("M1.c1") - WIRE_SPACE - nm("M1.c1")
 PMOS_CONTACT_BOTTOM = PMOS_PAD[1] + nm("M1.c1") + WIRE_SPACE + nm("M1.c1")
+
+# A horizontal jog across the PMOS row runs one Metal1 space above
+# the strap ends; a column it passes under starts its contacts
+# one space above the jog.
+PMOS_JOG            = PMOS_PAD_MID + WIRE_END + WIRE_SPACE + WIRE // 2
+PMOS_JOG_LIFT       = PMOS_JOG + WIRE // 2 + WIRE_SPACE + nm("M1.c1")
 
 # --------------------------------------------------------------
 #  Bands across the width
@@ -127,9 +134,12 @@ COLUMN_END     = nm("Cnt.c") + CONTACT // 2
 COLUMN_PITCH   = CONTACT + 2 * nm("Cnt.f") + GATE_LENGTH
 GATE_OFFSET    = CONTACT // 2 + nm("Cnt.f")
 
-# Channel tracks free for Metal1 jogs between the pad bands.
+# Nearest gate pad to a side edge: the pad poly keeps Gat.d from
+# the side strip.
+PAD_INNER      = STRIP + nm("Gat.d") + PAD_POLY // 2
+
+# Channel track free for Metal1 jogs between the pad bands.
 JOG_LOW        = metal1_track(4)
-JOG_HIGH       = metal1_track(5)
 
 
 def height_budget():

@@ -4,18 +4,23 @@
 
 import dataclasses
 import os
+import re
 import shutil
 import subprocess
 import sys
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from lugs import generate, recipes
 from lugs import template as t
 from lugs.recipes import RECIPES, Row
+from lugs.rules import nm
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
 
 def run_generator(arguments, cwd=ROOT):
@@ -54,7 +59,7 @@ def test_a_rule_entry_with_a_missing_field_fails_and_writes_nothing(tmp_path):
     rules.write_text(broken)
     result = run_generator(["--out", str(tmp_path / "out")], cwd=tmp_path)
     assert result.returncode != 0
-    assert "rule Gat.d: field 'section' is missing" in result.stderr
+    assert result.stderr == "generate: rule Gat.d: field 'section' is missing\n"
     assert not (tmp_path / "out").exists()
 
 
@@ -73,11 +78,15 @@ def test_a_rule_entry_with_a_missing_field_fails_and_writes_nothing(tmp_path):
      "has no pad"),
     (lambda r: dataclasses.replace(r, nmos=dataclasses.replace(r.nmos, width=400)),
      "too narrow"),
+    (lambda r: dataclasses.replace(r, wires=[wire for wire in r.wires if wire[0] != "A"]),
+     "Metal1 of A at (640, 1350) nm covers 41600 nm2, under M1.d"),
 ])
-def test_a_recipe_that_does_not_fit_fails_and_writes_nothing(tmp_path, monkeypatch, change, message):
+def test_a_recipe_that_does_not_fit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys, change, message):
     monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", change(RECIPES["lugs_inv_1"]))
     out = tmp_path / "out"
     assert generate.main(["--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("generate: lugs_inv_1: ") and message in error
     assert not out.exists()
 
 
@@ -103,3 +112,83 @@ def test_cell_widths_are_whole_sites():
         (x0, y0), (x1, y1) = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["prBoundary"]][0].bounding_box()
         assert round((x1 - x0) * 1000) == RECIPES[name].sites * t.SITE_WIDTH
         assert round((y1 - y0) * 1000) == t.HEIGHT
+
+
+# --------------------------------------------------------------
+#  Pins on the Metal2 tracks
+# --------------------------------------------------------------
+
+def via1_landing():
+    """Metal1 under a Via1 in nm, across and along a vertical strap, from the kit's tech LEF."""
+    assert os.path.isfile(TECH_LEF), f"no technology LEF at {TECH_LEF}"
+    with open(TECH_LEF) as handle:
+        text = handle.read()
+    layer = re.search(r"^LAYER Via1\n(.*?)^END Via1", text, re.M | re.S).group(1)
+    enclosure = re.search(r"ENCLOSURE BELOW ([\d.]+) ([\d.]+) ;", layer).groups()
+    across, along = sorted(float(value) for value in enclosure)
+    via = re.search(r"^VIA\s+Via1_YY\s.*?LAYER Via1 ;\s*RECT ([-\d.]+) [-\d.]+ ([-\d.]+) ",
+                    text, re.M | re.S | re.I)
+    cut = round((float(via.group(2)) - float(via.group(1))) * 1000)
+    return cut + 2 * round(across * 1000), cut + 2 * round(along * 1000)
+
+
+def track_landings(pin, others, landing):
+    """Metal2 tracks on which a Via1 lands on a vertical Metal1 strap of the pin, with its lowest landing."""
+    across, along = landing
+    space = nm("M1.b")
+    box = pin.bbox()
+    found = {}
+    for k in range(box.right // t.TRACK_M2 + 1):
+        x = t.metal2_track(k)
+        for y in range(box.bottom, box.top - along + 1, generate.GRID):
+            strap = db.Region(db.Box(x - t.WIRE // 2, y, x + t.WIRE // 2, y + along))
+            if not (strap - pin).is_empty():
+                continue
+            # A square halo, stricter than M1.b at the corners
+            metal = db.Box(x - across // 2, y, x + across // 2, y + along).enlarged(space, space)
+            if (others & db.Region(metal)).is_empty():
+                found[k] = (x, y)
+                break
+    return found
+
+
+def read_pins(path, name):
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell(name)
+
+    def shapes(layer):
+        return cell.begin_shapes_rec(layout.layer(*t.LAYERS[layer]))
+
+    pins = db.Region(shapes("Metal1.pin")).merged()
+    metal = db.Region(shapes("Metal1")).merged()
+    nets = {}
+    for text in db.Texts(shapes("Metal1.text")).each():
+        point = db.Point(text.x, text.y)
+        pieces = [piece for piece in pins.each() if piece.inside(point)]
+        nets.setdefault(text.string, db.Region()).insert(pieces)
+    return {net: (region.merged(), metal.not_interacting(region)) for net, region in nets.items()}
+
+
+def test_every_signal_pin_lands_a_via1_on_a_metal2_track(tmp_path):
+    result = run_generator(["--out", str(tmp_path)])
+    assert result.returncode == 0, result.stderr
+    # Via1 of 0.19 um in 0.01 and 0.05 um of Metal1
+    landing = via1_landing()
+    assert landing == (210, 290)
+
+    missing = []
+    for name, recipe in RECIPES.items():
+        pins = read_pins(str(tmp_path / f"{name}.gds"), name)
+        for net in recipe.inputs + recipe.outputs:
+            assert net in pins, (name, net)
+            if not track_landings(*pins[net], landing):
+                missing.append(f"{name} {net}")
+    assert missing == []
+
+
+def test_a_pin_off_the_tracks_lands_no_via1():
+    pin = db.Region(db.Box(290, 1350, 450, 2830))
+    others = db.Region(db.Box(650, 1350, 810, 2830))
+    assert track_landings(pin, others, via1_landing()) == {}
+    assert track_landings(db.Region(db.Box(160, 1350, 320, 2830)), others, via1_landing()) == {0: (240, 1350)}

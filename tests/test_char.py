@@ -427,3 +427,18 @@ def test_fill_bench_runs_only_under_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert fill.main(["lugs_fill"]) == 2
     assert fill.main([]) == 2
+
+
+def test_fill_bench_against_a_hand_calculation(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.sp"
+    header.write_text("* no models are needed for a resistor and a capacitor\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "rails.spice"))
+    assert fill.main(["hand_rails"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # 1.2 V across 1 GOhm, and 1 fF between the rails
+    assert float(values["hand_rails_leakage_pw"]) == pytest.approx(1.2 * 1.2 / 1e9 * 1e12, rel=0.01)
+    assert float(values["hand_rails_capacitance_ff"]) == pytest.approx(1.0, rel=0.01)

@@ -1,0 +1,7 @@
+# ==============================================================
+#  __init__.py  Gate-level simulation against extracted netlists
+# ==============================================================
+
+
+class GatesimError(RuntimeError):
+    pass

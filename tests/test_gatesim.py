@@ -1,0 +1,247 @@
+# ==============================================================
+#  test_gatesim.py  Gate-level comparison, vectors and benches
+# ==============================================================
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from lugs.gatesim import GatesimError, icarus, netlist, spice, vectors
+from lugs.gatesim.compare import compare, report
+from lugs.gatesim.netlist import Port
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES   = os.path.join(ROOT, "tests", "cases", "gatesim")
+VDD     = 1.2
+PERIOD  = 1000
+OUTPUTS = [Port("word", "output", 1, 0, True), Port("flag", "output")]
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def sides(samples="samples.txt", waves="waves.txt", count=2):
+    gate = icarus.read_samples(case(samples), OUTPUTS)
+    analog = spice.read_samples(case(waves), OUTPUTS, [0, 1], PERIOD)
+    return compare(OUTPUTS, count, gate, analog, VDD)
+
+
+# --------------------------------------------------------------
+#  Comparator
+# --------------------------------------------------------------
+
+def test_agreeing_sides_pass():
+    result = sides()
+    assert result.passed, result.problems
+    assert [(row.label, row.compared, row.disagree) for row in result.rows] == [("word[1:0]", 2, 0),
+                                                                                 ("flag", 2, 0)]
+    assert report(result, 2)[-1] == "gatesim PASS, 2 vectors, 3 outputs"
+
+
+@pytest.mark.parametrize("samples, waves, bit", [
+    ("samples_mismatch.txt", "waves.txt", "word[0]"),
+    ("samples.txt", "waves_mismatch.txt", "flag"),
+], ids=["icarus_differs", "ngspice_differs"])
+def test_mismatch_is_found_whichever_side_differs(samples, waves, bit):
+    result = sides(samples, waves)
+    assert not result.passed
+    assert len(result.problems) == 1 and result.problems[0].startswith(f"vector 1 {bit}:")
+    assert report(result, 2)[-1].startswith("gatesim FAIL")
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(GatesimError, match="missing"):
+        icarus.read_samples(str(tmp_path / "samples.txt"), OUTPUTS)
+    with pytest.raises(GatesimError, match="missing"):
+        spice.read_samples(str(tmp_path / "waves.txt"), OUTPUTS, [0, 1], PERIOD)
+
+
+def test_garbled_files_fail():
+    with pytest.raises(GatesimError, match="unparsed line"):
+        sides(samples="samples_garbled.txt")
+    with pytest.raises(GatesimError, match="unreadable"):
+        sides(waves="waves_garbled.txt")
+
+
+def test_sample_file_of_other_outputs_fails():
+    with pytest.raises(GatesimError, match="header"):
+        icarus.read_samples(case("samples.txt"), OUTPUTS[:1])
+
+
+def test_output_that_never_settles_fails():
+    result = sides(waves="waves_unsettled.txt")
+    assert len(result.problems) == 1 and "vector 1 word[0]: never settled" in result.problems[0]
+
+
+def test_output_beyond_the_rails_fails():
+    result = sides(waves="waves_beyond.txt")
+    assert len(result.problems) == 1 and "vector 1 flag:" in result.problems[0]
+    assert "beyond the rails" in result.problems[0]
+
+
+@pytest.mark.parametrize("samples, waves, side", [
+    ("samples_short.txt", "waves.txt", "Icarus"),
+    ("samples.txt", "waves_short.txt", "ngspice"),
+], ids=["icarus_short", "ngspice_short"])
+def test_missing_vector_on_one_side_fails(samples, waves, side):
+    result = sides(samples, waves)
+    assert result.problems == [f"vector 1: no {side} sample"]
+    assert [row.compared for row in result.rows] == [1, 1]
+
+
+def test_vector_outside_the_file_fails():
+    result = sides(count=1)
+    assert result.problems == ["vector 1: Icarus sampled a vector that the vector file does not hold",
+                               "vector 1: ngspice sampled a vector that the vector file does not hold"]
+
+
+@pytest.mark.parametrize("samples, level", [("samples_x.txt", "x"), ("samples_z.txt", "z")])
+def test_icarus_x_or_z_fails(samples, level):
+    result = sides(samples=samples)
+    assert len(result.problems) == 1 and result.problems[0].endswith(f"Icarus gives {level}")
+
+
+# --------------------------------------------------------------
+#  Vectors
+# --------------------------------------------------------------
+
+def test_vector_file_is_its_generator_output():
+    with open(os.path.join(ROOT, vectors.PATH)) as handle:
+        assert handle.read() == vectors.text(vectors.generate())
+    assert vectors.read(os.path.join(ROOT, vectors.PATH)) == vectors.generate()
+
+
+def test_vector_generator_writes_the_same_file(tmp_path):
+    out = tmp_path / "vectors.txt"
+    result = subprocess.run([sys.executable, "-m", "lugs.gatesim.vectors", "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    with open(os.path.join(ROOT, vectors.PATH)) as handle:
+        assert out.read_text() == handle.read()
+    assert out.read_text().splitlines()[0].startswith("# Generated by python3 -m lugs.gatesim.vectors")
+
+
+def test_code_words_satisfy_the_code():
+    for data in [0x0000, 0xFFFF] + [1 << bit for bit in range(16)] + list(range(0, 1 << 16, 97)):
+        word = vectors.encode(data)
+        assert vectors.syndrome(word) == 0 and vectors.parity(word) == 0
+        assert [word >> k & 1 for k in vectors.POSITIONS] == [data >> j & 1 for j in range(16)]
+
+
+def test_encoder_checks_follow_the_hamming_positions():
+    assert vectors.POSITIONS[:4] == (3, 5, 6, 7) and len(vectors.POSITIONS) == 16
+
+    # Data bit 0 sits at position 3, under checks 1 and 2
+    assert vectors.encode(0x0001) == 0b1111
+    assert vectors.syndrome(1 << 21) == 21
+
+
+def test_every_vector_is_what_its_kind_says():
+    generated = vectors.generate()
+    kinds = [vector.kind for vector in generated]
+    assert 48 <= len(generated) <= 64
+    assert {f"single:{bit}" for bit in range(22)} <= set(kinds)
+    assert {"double:0:16", "double:1:2"} <= set(kinds)
+    for vector in generated:
+        word = vector.received
+        kind, *bits = vector.kind.split(":")
+        check = vectors.syndrome(word)
+        if kind == "valid":
+            assert check == 0 and vectors.parity(word) == 0
+        elif kind == "single":
+            assert check == int(bits[0]) and vectors.parity(word) == 1
+        elif kind == "double":
+            assert check != 0 and vectors.parity(word) == 0
+        elif kind == "triple":
+            assert check > 21 and vectors.parity(word) == 1
+        else:
+            assert kind == "random"
+
+
+def test_garbled_vector_file_fails(tmp_path):
+    with pytest.raises(GatesimError, match="unparsed line"):
+        vectors.read(case("vectors_garbled.txt"))
+    with pytest.raises(GatesimError, match="missing"):
+        vectors.read(str(tmp_path / "vectors.txt"))
+    path = tmp_path / "skipped.txt"
+    path.write_text("0 0000 000000 valid\n2 0000 000000 valid\n")
+    with pytest.raises(GatesimError, match="vector 2 where 1"):
+        vectors.read(str(path))
+
+
+# --------------------------------------------------------------
+#  Netlist reader and ngspice deck
+# --------------------------------------------------------------
+
+def test_netlist_reader_takes_escaped_names_and_bus_bits():
+    tiny = netlist.read(case("tiny.v"))
+    assert [port.label for port in tiny.ports] == ["data[15:0]", "received[21:0]", "word[1:0]", "flag"]
+    assert [(instance.name, instance.pins) for instance in tiny.instances[1:3]] == [
+        ("u1.x", {"A": "data[1]", "B": "received[0]", "Y": "net.one"}),
+        ("u2", {"A": "net.one", "Y": "word[1]"})]
+
+
+@pytest.mark.parametrize("change, message", [
+    ("  assign flag = word[0];\n", "unsupported statement 'assign'"),
+    ("  case_inv u9 (.A(1'b0), .Y(word[0]));\n", "tied to '1'b0'"),
+    ("  case_inv u9 (.A(data), .Y(word[0]));\n", "bus data on a one-bit pin"),
+    ("  case_inv u9 (.A(data[16]), .Y(word[0]));\n", "outside its declaration"),
+    ("  case_inv u9 (.A(nothing), .Y(word[0]));\n", "undeclared net nothing"),
+    ("  case_inv u0 (.A(data[4]), .Y(word[0]));\n", "instance u0 appears twice"),
+])
+def test_netlist_reader_refuses_what_it_cannot_map(tmp_path, change, message):
+    with open(case("tiny.v")) as handle:
+        text = handle.read().replace("endmodule", change + "endmodule")
+    path = tmp_path / "tiny.v"
+    path.write_text(text)
+    with pytest.raises(GatesimError, match=re.escape(message)):
+        netlist.read(str(path))
+
+
+def test_names_are_legal_and_distinct():
+    names = spice.Names(("vdd",))
+    given = [names(name) for name in ("data[3]", "data_3_", "VDD", "u1.x", "data[3]")]
+    assert given == ["data_3_", "data_3__1", "vdd_1", "u1_x", "data_3_"]
+
+
+def test_deck_follows_the_subcircuit_port_order():
+    tiny = netlist.read(case("tiny.v"))
+    sequence = vectors.read(case("vectors.txt"))
+    lines = spice.deck(tiny, os.path.join(CASES, "extracted"), sequence, PERIOD).splitlines()
+    assert "xu0 vss word_0_ vdd data_0_ case_inv" in lines
+    assert "xu1_x received_0_ data_1_ net_one vdd vss case_nand" in lines
+    assert "vin_data_15_ data_15_ 0 pwl(0 0)" in lines
+    assert "vin_data_1_ data_1_ 0 pwl(0 0 2e-09 0 2.05e-09 1.2)" in lines
+    assert "cload_flag flag 0 5e-15" in lines
+    assert "tran 1e-10 4e-09 0 1e-10" in lines
+
+
+# --------------------------------------------------------------
+#  Icarus bench and the command
+# --------------------------------------------------------------
+
+def test_icarus_bench_samples_every_vector(tmp_path):
+    tiny = netlist.read(case("tiny.v"))
+    path = icarus.run(tiny, case("tiny.v"), case("cells"), case("vectors.txt"), str(tmp_path), PERIOD)
+    samples = icarus.read_samples(path, tiny.outputs())
+    levels = [(samples[index]["word[1]"] + samples[index]["word[0]"], samples[index]["flag"])
+              for index in sorted(samples)]
+    assert levels == [("01", "1"), ("10", "0"), ("01", "1")]
+
+
+def test_icarus_bench_stops_at_a_garbled_vector(tmp_path):
+    tiny = netlist.read(case("tiny.v"))
+    with pytest.raises(GatesimError, match="exited 1"):
+        icarus.run(tiny, case("tiny.v"), case("cells"), case("vectors_garbled.txt"), str(tmp_path), PERIOD)
+
+
+def test_command_fails_without_its_netlist(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "lugs.gatesim", "--netlist", str(tmp_path / "none.v"),
+                             "--work", str(tmp_path / "work")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith("gatesim FAIL: mapped netlist")

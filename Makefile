@@ -8,7 +8,7 @@ WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 
-.PHONY: all cells gds geometry lef extract lib verilog corners block routed probes signoff test clean
+.PHONY: all cells gds geometry lef extract lib verilog corners block routed gatesim vectors probes signoff test clean
 
 all: cells lib verilog block signoff
 
@@ -61,6 +61,13 @@ routed:
 	    || { tail -n 20 build/block/flow.log; exit 1; }
 	grep '^flow:' build/block/flow.log
 	$(PYTHON) block/merge.py
+
+# Icarus on the Verilog models against ngspice on the extracted cells
+gatesim: block verilog
+	$(PYTHON) -m lugs.gatesim --workers $(WORKERS)
+
+vectors:
+	$(PYTHON) -m lugs.gatesim.vectors
 
 # --------------------------------------------------------------
 #  Checks, sign-off and tests

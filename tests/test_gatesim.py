@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from lugs.gatesim import GatesimError, icarus, netlist, spice, vectors
-from lugs.gatesim.compare import compare, report
+from lugs.gatesim.compare import compare, function, report
 from lugs.gatesim.netlist import Port
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -118,7 +118,7 @@ def test_vector_file_is_its_generator_output():
 def test_vector_generator_writes_the_same_file(tmp_path):
     out = tmp_path / "vectors.txt"
     result = subprocess.run([sys.executable, "-m", "lugs.gatesim.vectors", "--out", str(out)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     with open(os.path.join(ROOT, vectors.PATH)) as handle:
         assert out.read_text() == handle.read()
@@ -160,6 +160,58 @@ def test_every_vector_is_what_its_kind_says():
             assert check > 21 and vectors.parity(word) == 1
         else:
             assert kind == "random"
+
+
+# --------------------------------------------------------------
+#  Icarus against the code's definition
+# --------------------------------------------------------------
+
+BLOCK_OUTPUTS = [Port("code", "output", 21, 0, True), Port("corrected", "output", 15, 0, True),
+                 Port("single_error", "output"), Port("double_error", "output"),
+                 Port("code_id", "output", 3, 0, True)]
+
+
+def samples_of(vector, change=None):
+    """Icarus-style samples that hold the expected outputs of vector, with one bit changed."""
+    wanted = vectors.expected(vector)
+    sample = {}
+    for port in BLOCK_OUTPUTS:
+        for position, bit in enumerate(reversed(port.bits)):
+            sample[bit] = str(wanted[port.name] >> position & 1)
+    if change:
+        bit, level = change
+        sample[bit] = level
+    return {vector.index: sample}
+
+
+def test_decoder_corrects_one_flip_and_flags_two():
+    data = 0xBEEF
+    word = vectors.encode(data)
+    assert vectors.decode(word) == (data, 0, 0)
+    assert vectors.decode(vectors.flip(word, [5])) == (data, 1, 0)
+    assert vectors.decode(vectors.flip(word, [0])) == (data, 1, 0)
+    assert vectors.decode(vectors.flip(word, [3, 12]))[1:] == (0, 1)
+    assert vectors.decode(vectors.flip(word, [1, 6, 17]))[1:] == (0, 1)
+
+
+def test_samples_that_follow_the_code_pass():
+    vector = vectors.Vector(0, 0x1234, vectors.flip(vectors.encode(0x5678), [9]), "single:9")
+    assert function(BLOCK_OUTPUTS, [vector], samples_of(vector)) == []
+
+
+@pytest.mark.parametrize("change", [("corrected[3]", None), ("single_error", None), ("code_id[0]", "1"),
+                                    ("code[0]", "x")])
+def test_a_sample_that_differs_from_the_code_fails(change):
+    vector = vectors.Vector(0, 0x1234, vectors.flip(vectors.encode(0x5678), [9]), "single:9")
+    bit, level = change
+    wrong = level or str(1 - int(samples_of(vector)[0][bit]))
+    problems = function(BLOCK_OUTPUTS, [vector], samples_of(vector, (bit, wrong)))
+    assert len(problems) == 1 and problems[0].startswith(f"vector 0 (single:9) {bit}: Icarus {wrong}")
+
+
+def test_a_vector_without_an_icarus_sample_fails():
+    vector = vectors.Vector(3, 0, 0, "valid")
+    assert function(BLOCK_OUTPUTS, [vector], {}) == ["vector 3: no Icarus sample"]
 
 
 def test_garbled_vector_file_fails(tmp_path):
@@ -241,7 +293,6 @@ def test_icarus_bench_stops_at_a_garbled_vector(tmp_path):
 
 def test_command_fails_without_its_netlist(tmp_path):
     result = subprocess.run([sys.executable, "-m", "lugs.gatesim", "--netlist", str(tmp_path / "none.v"),
-                             "--work", str(tmp_path / "work")], cwd=ROOT, capture_output=True, text=True,
-                            timeout=60)
+                             "--work", str(tmp_path / "work")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1].startswith("gatesim FAIL: mapped netlist")

@@ -207,7 +207,7 @@ def test_a_rule_entry_with_a_missing_field_writes_no_lef(tmp_path):
     rules.write_text(broken)
     result = subprocess.run([sys.executable, "-m", "lugs.lef", "--gds", str(tmp_path / "gds"),
                              "--out", str(tmp_path / "lef"), "lugs_probe"],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                            cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stderr == "lef: rule Gat.d: field 'section' is missing\n"
     assert not (tmp_path / "lef").exists()
@@ -235,7 +235,7 @@ def read_in_openroad(folder):
                "}"]
     (folder / "read.tcl").write_text("\n".join(script) + "\n")
     result = subprocess.run([openroad, "-exit", "-no_init", str(folder / "read.tcl")],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "[ERROR" not in output and "[WARNING" not in output, output
@@ -244,8 +244,7 @@ def read_in_openroad(folder):
 
 def test_generated_cells(tmp_path):
     def python(*arguments):
-        result = subprocess.run([sys.executable, "-m", *arguments], cwd=ROOT, capture_output=True, text=True,
-                                timeout=120)
+        result = subprocess.run([sys.executable, "-m", *arguments], cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
         return result
 

@@ -8,7 +8,7 @@ import sys
 import time
 
 from lugs.gatesim import GatesimError, icarus, netlist, spice, vectors
-from lugs.gatesim.compare import compare, report
+from lugs.gatesim.compare import SHOWN, compare, function, report
 
 
 def main(argv=None):
@@ -38,6 +38,13 @@ def main(argv=None):
                           args.period)
         gate = icarus.read_samples(path, outputs)
         print(f"icarus: {len(applied)} vectors in {time.monotonic() - started:.1f} s")
+
+        # Icarus against the code itself
+        wrong = function(outputs, applied, gate)
+        if wrong:
+            print("\n".join(wrong[:SHOWN]))
+            raise GatesimError(f"{len(wrong)} Icarus samples differ from the code's definition")
+        print(f"function: {len(applied)} vectors of Icarus agree with the code's definition")
 
         started = time.monotonic()
         analog = spice.run(mapped, args.netlists, applied, os.path.join(args.work, "ngspice"), args.period,

@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 from lugs.gatesim.spice import BEYOND, HIGH, LOW, level
+from lugs.gatesim.vectors import expected
 
 # Problems listed before the closing line; the count covers all
 SHOWN = 40
@@ -63,6 +64,27 @@ def compare(outputs, count, icarus, spice, vdd):
             result.problems += faults
         result.rows.append(row)
     return result
+
+
+def function(outputs, vectors, icarus):
+    """Problems where an Icarus sample differs from the code's definition."""
+    problems = []
+    for vector in vectors:
+        if vector.index not in icarus:
+            problems.append(f"vector {vector.index}: no Icarus sample")
+            continue
+        wanted = expected(vector)
+        for port in outputs:
+            if port.name not in wanted:
+                problems.append(f"output {port.label} has no expected value")
+                continue
+            for position, bit in enumerate(reversed(port.bits)):
+                want = str(wanted[port.name] >> position & 1)
+                got = icarus[vector.index][bit]
+                if got != want:
+                    problems.append(f"vector {vector.index} ({vector.kind}) {bit}: Icarus {got}, "
+                                    f"the code gives {want}")
+    return problems
 
 
 def report(result, count):

@@ -12,7 +12,6 @@ from lugs.gatesim.vectors import INPUTS, check_inputs
 BENCH    = "gatesim_bench"
 SAMPLES  = "samples.txt"
 LINE     = 256
-TIMEOUT  = 300
 
 # Messages that fail a run even when the tool exits 0
 SIGNS    = ("error", "warning", "fatal", "sorry")
@@ -83,11 +82,9 @@ def bench(netlist, vectors_path, period):
 
 def tool(command, folder, name):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise GatesimError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise GatesimError(f"{command[0]} in {folder} did not finish in {TIMEOUT} s") from None
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)

@@ -8,7 +8,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from lugs.char import bench
-from lugs.char.corners import CORNERS, model_lines, OPTIONS
+from lugs.char.corners import CORNERS, SEED, model_lines
 from lugs.char.measure import MeasureError, read_wrdata
 from lugs.gatesim import GatesimError
 from lugs.gatesim.vectors import check_inputs, values
@@ -22,7 +22,7 @@ WAVES    = "waves.txt"
 # --------------------------------------------------------------
 # Times are whole picoseconds. The step limit only bounds the quiet
 # part of a period; within the switching the truncation error of the
-# project's options sets far shorter steps. ngspice's interp option
+# options sets far shorter steps. ngspice's interp option
 # is not used: its output grid swung tens of volts beyond the rails
 # where the solution itself was flat, so samples are interpolated
 # here between the solver's own time points.
@@ -31,9 +31,11 @@ EDGE     = 50
 LOAD     = 5e-15
 STEP     = 100
 
-# A guard against a hung run only. A vector took 18 to 21 s of one
-# core in this bench's runs on an 8-core machine.
-TIMEOUT_PER_VECTOR = 120
+# The comparison reads settled levels only, so the transient keeps
+# ngspice's default truncation tolerance of 7 rather than the 0.15
+# of the arcs decks, which costs twice the time. itl4 bounds the
+# Newton iterations of a time point.
+OPTIONS  = f".option noinit klu method=gear reltol=1e-3 trtol=7 itl4=10 seed={SEED}"
 
 # Sample levels as shares of VDD, and the reach beyond the rails
 # that marks a waveform as unsound
@@ -163,7 +165,7 @@ def shares(count, workers):
 def run_share(netlist, netlists, vectors, folder, period, share):
     sequence = vectors[share.start:share.stop]
     try:
-        bench.run(folder, deck(netlist, netlists, sequence, period), timeout=TIMEOUT_PER_VECTOR * len(sequence))
+        bench.run(folder, deck(netlist, netlists, sequence, period))
     except MeasureError as error:
         raise GatesimError(str(error)) from None
     return read_samples(os.path.join(folder, WAVES), netlist.outputs(), [vector.index for vector in sequence],

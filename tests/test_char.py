@@ -12,7 +12,8 @@ from lugs.char import bench, cell, fill, liberty, logic
 from lugs.char.bench import Job, Point
 from lugs.char.cell import CellResult, Edge, worst_tables
 from lugs.char.corners import CORNERS, LEAKAGE_OPTIONS
-from lugs.char.measure import (MeasureError, charge, crossing, read_wrdata, settled, slowest, transition)
+from lugs.char.measure import (MeasureError, charge, crossing, read_wrdata, settled, slowest, transition,
+                               value_at)
 from lugs.recipes import RECIPES
 
 VDD    = 1.2
@@ -442,3 +443,12 @@ def test_fill_bench_against_a_hand_calculation(tmp_path, monkeypatch, capsys):
     # 1.2 V across 1 GOhm, and 1 fF between the rails
     assert float(values["hand_rails_leakage_pw"]) == pytest.approx(1.2 * 1.2 / 1e9 * 1e12, rel=0.01)
     assert float(values["hand_rails_capacitance_ff"]) == pytest.approx(1.0, rel=0.01)
+
+
+def test_value_is_read_only_inside_the_waveform():
+    time, values = [0.0, 1e-9, 2e-9], [0.0, 1.2, 1.2]
+    assert value_at(time, values, 0.5e-9) == pytest.approx(0.6)
+    with pytest.raises(MeasureError, match="before"):
+        value_at(time, values, -1e-12)
+    with pytest.raises(MeasureError, match="after"):
+        value_at(time, values, 2.001e-9)

@@ -96,6 +96,8 @@ def charge(time, current, start, stop):
 
 
 def value_at(time, values, at):
+    if not time or at < time[0]:
+        raise MeasureError(f"time {at:.4g} s lies before the waveform")
     for index in range(1, len(time)):
         if time[index] >= at:
             t0, t1 = time[index - 1], time[index]

@@ -45,7 +45,9 @@ the extracted cells at the two CI corners into build/lib, `make verilog`
 writes the Verilog models with their specify delays, and `make corners` adds
 the fast corner in build/corners. `make block` builds the cells and their
 Liberty and then synthesises, places and routes the SEC-DED block of block/,
-whose README gives the flow. `make probes` runs the rule probes.
+whose README gives the flow. `make gatesim` runs the mapped block in Icarus
+on the Verilog models and in ngspice on the extracted cells and compares
+every sampled output. `make probes` runs the rule probes.
 
 The project needs the `signoff` command, which judges what the project has
 built and builds nothing. Only a last line

@@ -17,8 +17,8 @@ keeps the figures of the last run of each issue beside the planned line.
 ===============================
 
 The figures below are those that ``.ci/run`` printed on a clean clone of
-main at the commit that closed issue 2, on this machine's 8 cores. A 2-core
-machine is expected to take up to about three times as long on the DRC steps.
+main at the commit that closed issue 2, on this machine's 8 cores. No run on
+a 2-core machine has been measured.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,58 @@ with two characterisation workers.
      - 154 s
      - over the unit-test line, which now also holds the probe run of
        about 50 s and two 1 mm density runs of about 35 s
-   * - signoff run with five generator and probe faults
+   * - signoff run with six fault entries (four generator faults, one rule probe fault, one logic fault)
      - 5 min and 6 min
      - 114 s
      - within
+
+4 Routed block and gate-level comparison (issue 5)
+==================================================
+
+The figures below are those that ``.ci/run`` printed on a clean clone of
+main at commit ffc54d1, on this machine's 8 cores. The characteriser used
+its default of one worker a core, and the gate-level comparison two
+ngspice runs of one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - step
+     - planned
+     - measured
+     - status
+   * - install (apt, pip)
+     - 3 min
+     - 2 s
+     - within, the packages were already present
+   * - generate, own geometry checks, LEF (``make cells``)
+     - 1 min
+     - 1 s
+     - within
+   * - characterisation of the combinational cells, 2 corners
+     - 8 min
+     - 12 s
+     - within, 6 s at each corner
+   * - block synthesis, place and route (``make routed``)
+     - 6 min
+     - 5 s
+     - within
+   * - block Icarus against ngspice
+     - 3 min
+     - 67 s
+     - within, of which ngspice takes 67 s
+   * - unit tests with the rule probes, the cell DRC and the density arrays
+     - 1 min and 2 min
+     - 158 s
+     - within the two lines together, over the unit-test line alone
+   * - signoff run with the routed block and six fault entries
+     - 5 min and 6 min
+     - 135 s
+     - within, of which the faults check takes 115 s and the routed check
+       20 s
+
+signoff reports the time of the faults check as a whole and not per fault,
+so the budget line of each fault that DR-9 asks for is not measured yet.
+The whole run took about 6.5 minutes.
+

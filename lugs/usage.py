@@ -3,63 +3,31 @@
 # ==============================================================
 
 import argparse
-import re
 import sys
 
+from lugs.gatesim import GatesimError, netlist
 from lugs.recipes import RECIPES
 
-# Fill cells are placed by the router's filler step, after this check.
-PLACED_LATER = {name: "fill, placed after detailed placement"
+# Fill cells are placed by the flow's filler step, after this check.
+PLACED_LATER = {name: "fill, placed by the flow after global routing"
                 for name, recipe in RECIPES.items() if not recipe.logic}
-
-INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(")
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
 
 
 class UsageError(Exception):
     pass
 
 
-def closes_at_end(statement):
-    """True when the first bracket closes on the statement's last character."""
-    depth = 0
-    opened = False
-    for index, character in enumerate(statement):
-        if character == "(":
-            depth += 1
-            opened = True
-        elif character == ")":
-            depth -= 1
-            if depth == 0 and opened:
-                return index == len(statement) - 1
-    return False
-
-
 def cell_counts(path, top):
-    """Instances per cell type in the module named top."""
+    """Instances per cell type in the mapped netlist, whose module must be top."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise UsageError(f"no netlist {path}") from None
-
-    match = re.search(rf"^\s*module\s+{re.escape(top)}\b(.*?)^\s*endmodule\b", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise UsageError(f"{path} has no module {top}")
-
+        mapped = netlist.read(path)
+    except GatesimError as error:
+        raise UsageError(str(error)) from None
+    if mapped.module != top:
+        raise UsageError(f"{path} holds module {mapped.module}, not {top}")
     counts = {}
-    body = re.sub(r"/\*.*?\*/|//[^\n]*", "", match.group(1), flags=re.DOTALL)
-    for statement in body.split(";")[1:]:
-        statement = statement.strip()
-        if not statement:
-            continue
-        word = statement.split()[0]
-        if word in KEYWORDS:
-            continue
-        instance = INSTANCE.match(statement)
-        if not instance or not closes_at_end(statement):
-            raise UsageError(f"{path}: unreadable statement '{' '.join(statement.split())[:60]}'")
-        counts[instance.group(1)] = counts.get(instance.group(1), 0) + 1
+    for instance in mapped.instances:
+        counts[instance.cell] = counts.get(instance.cell, 0) + 1
     return counts
 
 

@@ -44,16 +44,16 @@ def test_fill_cells_are_left_to_placement(capsys):
 def test_garbled_netlist_fails(capsys):
     code, out = run("garbled.v", capsys)
     assert code == 1
-    assert "unreadable statement 'lugs_inv_1 _3_" in out
+    assert "garbled.v:17: unparsed text at 'lugs_tie'" in out
 
 
 def test_missing_netlist_fails(capsys):
     code, out = run("no_such_netlist.v", capsys)
     assert code == 1
-    assert "no netlist" in out
+    assert "no_such_netlist.v is missing" in out
 
 
 def test_netlist_without_the_top_module_fails(capsys):
     code, out = run("all_cells.v", capsys, top="decoder")
     assert code == 1
-    assert "has no module decoder" in out
+    assert "holds module secded, not decoder" in out

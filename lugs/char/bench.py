@@ -15,8 +15,8 @@ SLEW_SHARE     = 0.6
 START          = 0.1e-9
 TAIL           = 0.02e-9
 
-# Largest time step of a transient, a share of the settling window
-# ngspice shortens the step on the edges by its truncation error,
+# The largest time step of a transient is a share of the settling
+# window. ngspice shortens the step on the edges by its truncation error,
 # so a step tied to the window keeps a transient near 1000 time
 # points at any load. A step tied to the input ramp took up to 45
 # times as many, and its tables were within 0.6 % in delay and

@@ -8,9 +8,18 @@ WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 
-.PHONY: all cells gds geometry lef extract lib verilog corners block routed gatesim vectors probes signoff test clean
+.PHONY: all setup cells gds geometry lef extract lib verilog corners block routed gatesim vectors probes signoff test clean
 
 all: cells lib verilog block signoff
+
+# --------------------------------------------------------------
+#  Python packages
+# --------------------------------------------------------------
+# Every Python step needs this, so that make works on a fresh
+# machine; pip leaves pinned packages that are already there.
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # --------------------------------------------------------------
 #  Layout views
@@ -18,7 +27,7 @@ all: cells lib verilog block signoff
 
 cells: gds geometry lef
 
-gds:
+gds: setup
 	$(PYTHON) -m lugs.generate $(CELLS)
 
 # The generator always writes; the geometry checks fail the build.
@@ -53,7 +62,7 @@ block: cells lib
 	$(MAKE) routed
 
 # Routes from the views already in build/, without building them again.
-routed:
+routed: setup
 	mkdir -p build/block
 	TMPDIR=/tmp yosys -q -l build/block/synth.log -c block/synth.tcl
 	$(PYTHON) -m lugs.usage build/block/secded.v
@@ -66,20 +75,20 @@ routed:
 gatesim: block verilog
 	$(PYTHON) -m lugs.gatesim --workers $(WORKERS)
 
-vectors:
+vectors: setup
 	$(PYTHON) -m lugs.gatesim.vectors
 
 # --------------------------------------------------------------
 #  Checks, sign-off and tests
 # --------------------------------------------------------------
 
-probes:
+probes: setup
 	$(PYTHON) -m lugs.probes
 
 signoff: cells lib verilog block
 	signoff run $(CONFIG)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

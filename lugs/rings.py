@@ -9,6 +9,7 @@ import gdstk
 import klayout.db as db
 
 from lugs import template as t
+from lugs.recipes import RECIPES
 from lugs.rows import cell_width, place_row, read_cells
 
 RING_OPEN   = "RING OPEN"
@@ -175,10 +176,71 @@ def locate_gap(ring, device, dbu):
 
 
 # --------------------------------------------------------------
+#  Interiors of device-less ring cells
+# --------------------------------------------------------------
+# A ring cell without devices has nothing in its holes to show an
+# opening, so the box inside each ring's strips stands in for the
+# devices. A solid cell has no interior and is held to one piece of
+# tap per band only.
+
+def is_solid(name):
+    return name in RECIPES and RECIPES[name].solid
+
+
+def interior_boxes(layout, cell):
+    """Boxes inside the ptap and the ntap strips of one cell, in its own frame."""
+    boundary = region(layout, cell, "prBoundary")
+    if boundary.is_empty():
+        raise CheckError(f"{cell.name} has no boundary on {t.LAYERS['prBoundary'][0]}/{t.LAYERS['prBoundary'][1]}")
+    frame = boundary.bbox()
+    scale = 0.001 / layout.dbu
+    left, right = frame.left + round(t.STRIP * scale), frame.right - round(t.STRIP * scale)
+    ptap = db.Box(left, frame.bottom + round(t.RAIL_ACTIV * scale), right, frame.bottom + round(t.PTAP_MID[0] * scale))
+    ntap = db.Box(left, frame.bottom + round(t.NTAP_MID[1] * scale),
+                  right, frame.bottom + round((t.HEIGHT - t.RAIL_ACTIV) * scale))
+    return ptap, ntap
+
+
+def has_devices(layout, cell):
+    found = rings_of(layout, cell)
+    return not (found.nmos.is_empty() and found.pmos.is_empty())
+
+
+def interiors_of(layout, cell):
+    """Interiors of the device-less ring cells placed in cell, or of cell itself."""
+    ptap, ntap = db.Region(), db.Region()
+    placed = [(instance.cell_index, instance.cplx_trans) for instance in cell.each_inst()]
+    if not placed:
+        placed = [(cell.cell_index(), db.ICplxTrans())]
+    kinds = {}
+    for index, transform in placed:
+        child = layout.cell(index)
+        if index not in kinds:
+            kinds[index] = not is_solid(child.name) and not has_devices(layout, child)
+        if kinds[index]:
+            boxes = interior_boxes(layout, child)
+            ptap.insert(db.Polygon(boxes[0]).transformed(transform))
+            ntap.insert(db.Polygon(boxes[1]).transformed(transform))
+    return ptap, ntap
+
+
+# --------------------------------------------------------------
 #  Ring check
 # --------------------------------------------------------------
 
-def check_ring(ring, devices, kind, device_kind, bands, loops, dbu):
+def report_open(problems, ring, items, kind, label, dbu):
+    for item in items.each():
+        where = f"{kind} leaves {label} {box_text(item.bbox(), dbu)} outside its holes"
+        gaps = locate_gap(ring, item, dbu)
+        if gaps is None:
+            problems.append(f"{where}, no {kind} ring near it")
+        elif not gaps:
+            problems.append(f"{where}, opening not located")
+        else:
+            problems.append(f"{where}, " + " and ".join(gaps))
+
+
+def check_ring(ring, devices, interiors, kind, device_kind, bands, loops, dbu):
     """Problems of one ring type, and a summary of what was found."""
     if ring.is_empty():
         return [f"no {kind} tap Activ"], ""
@@ -191,38 +253,38 @@ def check_ring(ring, devices, kind, device_kind, bands, loops, dbu):
 
     holes = ring.holes()
     open_devices = devices.not_inside(holes)
-    if loops and holes.is_empty() and open_devices.is_empty():
+    open_interiors = interiors.not_inside(holes)
+    if loops and holes.is_empty() and open_devices.is_empty() and open_interiors.is_empty():
         problems.append(f"{kind} forms no closed loop")
+    report_open(problems, ring, open_devices, kind, f"{device_kind} Activ", dbu)
+    report_open(problems, ring, open_interiors, kind, "the interior", dbu)
 
-    for device in open_devices.each():
-        where = f"{kind} leaves {device_kind} Activ {box_text(device.bbox(), dbu)} outside its holes"
-        gaps = locate_gap(ring, device, dbu)
-        if gaps is None:
-            problems.append(f"{where}, no {kind} ring near it")
-        elif not gaps:
-            problems.append(f"{where}, opening not located")
-        else:
-            problems.append(f"{where}, " + " and ".join(gaps))
-
-    if loops:
-        summary = f"{kind} encloses {devices.count()} {device_kind} Activ in {count_text(holes.count(), 'hole')}"
-    else:
-        summary = f"{kind} {count_text(pieces, 'piece')}"
-    return problems, summary
+    if not loops:
+        return problems, f"{kind} {count_text(pieces, 'piece')}"
+    held = []
+    if not devices.is_empty():
+        held.append(f"{devices.count()} {device_kind} Activ")
+    if not interiors.is_empty():
+        held.append(count_text(interiors.count(), "empty interior"))
+    return problems, f"{kind} encloses {' and '.join(held) or 'nothing'} in {count_text(holes.count(), 'hole')}"
 
 
 def check_layout(layout, cell, ptap_bands=1, ntap_bands=1):
     found = rings_of(layout, cell)
     dbu = layout.dbu
+    ptap_interiors, ntap_interiors = interiors_of(layout, cell)
 
-    # a cell without devices has no loop to close
-    loops = not (found.nmos.is_empty() and found.pmos.is_empty())
-    ptap_problems, ptap_summary = check_ring(found.ptap, found.nmos, "ptap", "NMOS", ptap_bands, loops, dbu)
-    ntap_problems, ntap_summary = check_ring(found.ntap, found.pmos, "ntap", "PMOS", ntap_bands, loops, dbu)
+    # a solid cell has no loop to close
+    loops = not (found.nmos.is_empty() and found.pmos.is_empty()
+                 and ptap_interiors.is_empty() and ntap_interiors.is_empty())
+    ptap_problems, ptap_summary = check_ring(found.ptap, found.nmos, ptap_interiors, "ptap", "NMOS",
+                                             ptap_bands, loops, dbu)
+    ntap_problems, ntap_summary = check_ring(found.ntap, found.pmos, ntap_interiors, "ntap", "PMOS",
+                                             ntap_bands, loops, dbu)
     problems = ptap_problems + ntap_problems
     summary = f"{ptap_summary}, {ntap_summary}"
     if not loops:
-        summary = f"no devices, tap in one piece per band, {summary}"
+        summary = f"solid, tap in one piece per band, {summary}"
     return problems, summary
 
 
@@ -324,7 +386,10 @@ def check_rows(paths, names, out):
     # each pair alone, in its own frame
     problems, summaries = [], {}
     for pair_label, pair_name in pairs:
-        found, summary = check_layout(layout, layout.cell(pair_name), ptap_bands=2, ntap_bands=1)
+        try:
+            found, summary = check_layout(layout, layout.cell(pair_name), ptap_bands=2, ntap_bands=1)
+        except CheckError as error:
+            return unchecked("ring", label, f"{pair_label}: {error}")
         problems.extend(f"{pair_label}: {problem}" for problem in found)
         summaries.setdefault(summary, []).append(pair_label)
 

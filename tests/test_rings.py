@@ -55,12 +55,34 @@ def test_every_built_cell_with_devices_has_closed_rings(built, name):
     assert "ntap encloses 1 PMOS Activ in 1 hole" in verdict.detail
 
 
-@pytest.mark.parametrize("name", ["lugs_fill", "lugs_fill_2"])
-def test_fill_cells_report_no_devices_and_one_tap_piece(built, name):
-    verdict = rings.check_cell(str(built / f"{name}.gds"), name)
+def test_solid_fill_is_held_to_one_tap_piece_a_band(built):
+    verdict = rings.check_cell(str(built / "lugs_fill.gds"), "lugs_fill")
     assert verdict.passed, verdict.line()
-    assert "no devices" in verdict.detail
-    assert "ptap 1 piece, ntap 1 piece" in verdict.detail
+    assert verdict.detail == "solid, tap in one piece per band, ptap 1 piece, ntap 1 piece"
+
+
+def test_ring_fill_is_held_to_a_closed_loop_around_its_interior(built):
+    verdict = rings.check_cell(str(built / "lugs_fill_2.gds"), "lugs_fill_2")
+    assert verdict.passed, verdict.line()
+    assert verdict.detail == "ptap encloses 1 empty interior in 1 hole, ntap encloses 1 empty interior in 1 hole"
+
+
+def test_interiors_lie_inside_the_strips_of_the_ring_fill(built):
+    layout, cell = rings.read_layout(str(built / "lugs_fill_2.gds"), "lugs_fill_2")
+    ptap, ntap = rings.interiors_of(layout, cell)
+    assert [polygon.bbox() for polygon in ptap.each()] == [db.Box(150, 150, 810, 1700)]
+    assert [polygon.bbox() for polygon in ntap.each()] == [db.Box(150, 2480, 810, 4890)]
+
+
+def test_a_device_less_cell_unknown_to_the_recipes_is_held_to_a_loop(built, tmp_path):
+    path = tmp_path / "case.gds"
+    layout = db.Layout()
+    layout.read(str(built / "lugs_fill.gds"))
+    layout.rename_cell(layout.cell("lugs_fill").cell_index(), "case")
+    layout.write(str(path))
+    verdict = rings.check_cell(str(path), "case")
+    assert not verdict.passed
+    assert "ptap leaves the interior" in verdict.detail and "ntap leaves the interior" in verdict.detail
 
 
 def check_rows(folder, tmp_path, names=tuple(RECIPES)):
@@ -81,8 +103,9 @@ def test_rows_of_every_cell_drawn_mirrored_and_flipped_pass(built, tmp_path):
     verdict = check_rows(built, tmp_path)
     assert verdict.passed, verdict.line()
     devices = 2 * 2 * sum(1 for name in RECIPES if RECIPES[name].nmos)
-    assert f"ptap encloses {devices} NMOS Activ" in verdict.detail
-    assert f"ntap encloses {devices} PMOS Activ" in verdict.detail
+    interiors = 2 * 2 * sum(1 for name in RECIPES if not RECIPES[name].nmos and not RECIPES[name].solid)
+    assert f"ptap encloses {devices} NMOS Activ and {interiors} empty interiors" in verdict.detail
+    assert f"ntap encloses {devices} PMOS Activ and {interiors} empty interiors" in verdict.detail
     assert f"{2 * len(RECIPES)} row pairs of 2 x {2 * len(RECIPES)} cells" in verdict.detail
 
 
@@ -160,6 +183,63 @@ def test_a_ring_without_its_devices_fails(built, tmp_path):
     assert "ptap forms no closed loop" in verdict.detail
 
 
+# --------------------------------------------------------------
+#  Damaged ring fill (issue 9, item 1)
+# --------------------------------------------------------------
+# The eight survivors of the random draw and edits that keep both
+# rings closed, built from the generated cell by the case script.
+
+CASES = os.path.join(ROOT, "tests", "cases", "rings")
+sys.path.insert(0, CASES)
+import build_cuts  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def fill_2_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fill_2_cases")
+    cuts = build_cuts.build(os.path.join(CASES, "fill_2_cuts.txt"), "lugs_fill_2", str(folder / "cuts"))
+    harmless = build_cuts.build(os.path.join(CASES, "fill_2_harmless.txt"), "lugs_fill_2", str(folder / "harmless"))
+    return cuts, harmless
+
+
+def table_rows(name):
+    return build_cuts.read_cases(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("case, edit, layer, strip, box", table_rows("fill_2_cuts.txt"),
+                         ids=[row[0] for row in table_rows("fill_2_cuts.txt")])
+def test_a_damaged_ring_fill_fails_with_ring_open(fill_2_cases, case, edit, layer, strip, box):
+    verdict = rings.check_cell(fill_2_cases[0][case], "lugs_fill_2")
+    assert not verdict.passed and verdict.result == rings.RING_OPEN, verdict.line()
+    kind = strip.split("_")[-1]
+    assert f"{kind} leaves the interior" in verdict.detail
+    assert verdict.detail.count("missing ring part") == 1
+
+
+@pytest.mark.parametrize("case, edit, layer, strip, box", table_rows("fill_2_harmless.txt"),
+                         ids=[row[0] for row in table_rows("fill_2_harmless.txt")])
+def test_an_edit_that_keeps_the_rings_passes(fill_2_cases, case, edit, layer, strip, box):
+    verdict = rings.check_cell(fill_2_cases[1][case], "lugs_fill_2")
+    assert verdict.passed, verdict.line()
+
+
+def test_the_command_fails_on_a_damaged_ring_fill(built, fill_2_cases, tmp_path):
+    folder = tmp_path / "gds"
+    shutil.copytree(built, folder)
+    shutil.copy(fill_2_cases[0]["m17"], folder / "lugs_fill_2.gds")
+    result = run_command(["--gds", str(folder), "--report", str(tmp_path / "geometry.txt")])
+    assert result.returncode == 1
+    failed = [line.split()[:3] for line in result.stdout.splitlines() if rings.RING_OPEN in line]
+    assert failed == [["ring", "lugs_fill_2", "RING"], ["ring", "rows", "RING"]]
+
+
+def test_a_garbled_case_row_is_refused(tmp_path):
+    table = tmp_path / "cases.txt"
+    table.write_text("m99 cut Activ bottom_ptap 0.4 -0.15 0.45\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        build_cuts.read_cases(str(table))
+
+
 def copy_with_cut(built, tmp_path, name, layer, box):
     folder = tmp_path / "gds"
     shutil.copytree(built, folder)
@@ -202,9 +282,6 @@ def test_a_cut_left_ptap_strip_of_nand2_fails_at_the_row_ends(built, tmp_path):
     assert verdict.detail.count("missing ring part (0.000, 0.600)-(0.150, 1.100) um") == 1
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the ring check asks a hole only to hold the devices, so the opened interior "
-                          "of lugs_fill_2 at a row end holds none and passes (issue 9 item 1)")
 @pytest.mark.parametrize("layer, box", [
     ("Activ", (0, 600, 150, 1100)),
     ("pSD",   (810, 285, 960, 340)),
@@ -215,6 +292,14 @@ def test_a_cut_side_strip_of_fill_2_fails_at_the_row_ends(built, tmp_path, layer
     verdict = check_rows(folder, tmp_path)
     assert not verdict.passed and rings.RING_OPEN in verdict.line()
     assert failing_pairs(verdict) == pairs_ending_on("lugs_fill_2")
+    assert "leaves the interior" in verdict.detail
+
+
+# The solid fill has no hole, so a notch at its row end leaves the
+# row's rings closed; a cut across it fails in the cell alone.
+def test_a_notch_in_the_solid_fill_at_the_row_ends_keeps_the_rows_closed(built, tmp_path):
+    folder = copy_with_cut(built, tmp_path, "lugs_fill", "Activ", (0, 600, 150, 1100))
+    assert check_rows(folder, tmp_path).passed
 
 
 # --------------------------------------------------------------
@@ -238,6 +323,14 @@ def test_a_garbled_file_fails(built, tmp_path):
 def test_a_file_without_the_cell_fails(built):
     verdict = rings.check_cell(str(built / "lugs_tie.gds"), "lugs_inv_1")
     assert not verdict.passed and "holds no cell lugs_inv_1" in verdict.detail
+
+
+def test_a_ring_fill_without_its_boundary_fails_as_not_checked(built, tmp_path):
+    path = cut(built / "lugs_fill_2.gds", "lugs_fill_2", "prBoundary", (-100, -100, 1100, 5200),
+               tmp_path / "lugs_fill_2.gds")
+    verdict = rings.check_cell(str(path), "lugs_fill_2")
+    assert not verdict.passed and verdict.result == rings.NOT_CHECKED
+    assert "lugs_fill_2 has no boundary on 189/4" in verdict.detail
 
 
 def test_a_row_with_a_missing_file_fails(built, tmp_path):

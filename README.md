@@ -58,7 +58,10 @@ stands in `signoff/pending`.
 
 The build uses Python 3 with gdstk and klayout (`requirements.txt`), the kit
 under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and
-Icarus Verilog, and the `signoff` command. `.ci/run` installs the Python
+Icarus Verilog, and the `signoff` command. Every make target that runs
+Python first installs the pinned packages of `requirements.txt` into the
+interpreter named by `PYTHON` (default `python3`), so both commands work in
+a fresh virtual environment. `.ci/run` installs the Python
 packages and the system tools make, rsync and git where they are missing,
 and stops with a message when one of the EDA tools is not on the path. It
 then builds the library and the block, runs the tests and signs off.

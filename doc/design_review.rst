@@ -221,3 +221,48 @@ state is given in the following table.
        are tested with unequal values in both orders.
      - signoff/pending rows lugs:spec:qcrit_ratio_CELL of each central
        cell, until the bench exists.
+
+5 Faults found by the first review of the library
+=================================================
+
+Four faults were found by using the library as a new user would, by a
+random draw of 60 damaged rings (seed 20261222) and by reading the plan's
+changes. Their state is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 28 28
+
+   * - fault
+     - failing case
+     - state
+     - covered by
+   * - 1
+     - In a cell with no devices the ring check asked only for one piece of
+       tap per band, so a lugs_fill_2 ring cut across once passed. Eight of
+       the 60 damaged cells survived, all of them lugs_fill_2.
+     - Fixed. A device-less cell that is not solid is held to a closed loop
+       around the interior inside its strips, as a logic cell is held
+       around its devices. lugs_fill alone is held to one piece per band.
+     - ``tests/test_rings.py`` builds the eight survivors (m03, m17, m21,
+       m31, m39, m46, m52 and m56, listed in
+       ``tests/cases/rings/fill_2_cuts.txt``) from the generated cell, and
+       each fails with RING OPEN. Seven edits that keep both rings closed
+       (``fill_2_harmless.txt``) pass.
+   * - 2
+     - A side strip cut inside a row is closed by the neighbour's strip, so
+       only a row end shows it, and the row check had put one cell kind at
+       the row ends.
+     - Fixed. Each cell kind, fill cells included, starts and ends both
+       rows of two row pairs, once drawn and once mirrored.
+     - ``tests/test_rings.py`` cuts a side strip of lugs_nand2_1 and three
+       side strips of lugs_fill_2, and each fails in exactly the two row
+       pairs that end on the cut cell.
+   * - 3
+     - ``make`` stopped at its first Python step on a machine without
+       gdstk, because nothing installed ``requirements.txt``.
+     - Fixed. Every make target that runs Python first installs the pinned
+       packages into the interpreter that ``PYTHON`` names.
+     - ``tests/test_setup.py`` runs ``make gds`` in a new virtual
+       environment without site packages. A whole ``make`` in such an
+       environment ended in SIGNOFF OPEN with exit 0 at commit a018db1.

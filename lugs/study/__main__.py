@@ -1,0 +1,135 @@
+# ==============================================================
+#  __main__.py  Critical-charge study bench of one central cell
+# ==============================================================
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from dataclasses import asdict
+
+from lugs.recipes import RECIPES
+from lugs.study import kit, netlist, search, strike
+
+UNRINGED = "build/unringed/extracted"
+RECORDS  = "build/study"
+
+
+# --------------------------------------------------------------
+#  Targets of one cell
+# --------------------------------------------------------------
+
+def targets(cell, netlist_path, unringed):
+    """The LUGS cell, its unringed build and its kit cell, each at the kit cell's FO4 load."""
+    recipe = RECIPES[cell]
+    kit_name = kit.KIT_CELLS.get(cell)
+    kit_cell = kit.read_cell(kit_name) if kit_name else None
+    load = kit_cell.load if kit_cell else kit.read_cell(kit.KIT_CELLS["lugs_inv_1"]).load
+
+    found = [strike.Target("lugs", netlist.read(netlist_path, cell), recipe.inputs, recipe.outputs,
+                           netlist_path, load)]
+    if kit_cell:
+        path = os.path.join(unringed, f"{cell}.spice")
+        found.append(strike.Target("unringed", netlist.read(path, cell), recipe.inputs, recipe.outputs, path, load))
+        found.append(strike.Target("kit", netlist.read(netlist_path, kit_name), kit_cell.inputs, kit_cell.outputs,
+                                   netlist_path, load))
+    return found
+
+
+# --------------------------------------------------------------
+#  Figures
+# --------------------------------------------------------------
+
+def summary(nodes):
+    """Least search, misses and not-struck nodes of one netlist."""
+    searches = {(node.name, state, sense): result
+                for node in nodes for (state, sense), result in node.strikes.items()}
+    misses = [(key, result.reason) for key, result in searches.items() if not result.found]
+    return search.least(searches), misses, [node for node in nodes if not node.strikes]
+
+
+def record(target, nodes):
+    return {"label": target.label, "cell": target.cell.name, "inputs": list(target.inputs),
+            "load_ff": target.load * 1e15,
+            "nodes": [{"name": node.name, "reason": node.reason,
+                       "strikes": [{"state": strike.label(state), "sense": sense, **asdict(result)}
+                                   for (state, sense), result in node.strikes.items()]}
+                      for node in nodes]}
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def figures(results):
+    """name = value lines, and the netlists whose searches found no charge at all."""
+    lines, least, empty = [], {}, []
+    for label, (_, nodes) in results.items():
+        best, misses, not_struck = summary(nodes)
+        prefix = "" if label == "lugs" else f"{label}_"
+        if best is not None:
+            least[label] = best[1].charge
+            lines.append(f"{prefix}qcrit_fc = {best[1].charge:.6g}")
+        elif any(node.strikes for node in nodes):
+            empty.append(label)
+        lines.append(f"{prefix}qcrit_misses = {len(misses)}")
+        if label == "lugs":
+            lines.append(f"not_struck = {len(not_struck)}")
+    if "kit" in results and "lugs" in least and "kit" in least:
+        lines.insert(0, f"qcrit_ratio = {least['lugs'] / least['kit']:.6g}")
+    return lines, empty
+
+
+# --------------------------------------------------------------
+#  Command of signoff's [[bench]] study_CELL
+# --------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lugs.study")
+    parser.add_argument("cell", choices=[name for name in RECIPES if RECIPES[name].nmos])
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--unringed", default=UNRINGED)
+    args = parser.parse_args(argv)
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError):
+        print("study: runs as the command of signoff's [[bench]] study_CELL, which sets SIGNOFF_DIR, _VDD, "
+              "_HEADER, _NETLIST and _CORNER", file=sys.stderr)
+        return 2
+
+    results = {}
+    try:
+        for target in targets(args.cell, netlist_path, args.unringed):
+            nodes = strike.study(target, header, vdd, os.path.join(folder, target.label), args.workers)
+            results[target.label] = (target, nodes)
+    except (kit.KitError, netlist.NetlistError, strike.StrikeError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+
+    lines, empty = figures(results)
+    for label, (target, nodes) in results.items():
+        for (name, state, sense), reason in summary(nodes)[1]:
+            print(f"miss {label} {target.cell.name} node {name} state {strike.label(state)} "
+                  f"{sense}-strike: {reason}", file=sys.stderr)
+
+    data = {"cell": args.cell, "corner": corner, "vdd": vdd, "commit": commit(),
+            "command": f"signoff run signoff/lugs.toml, bench study_{args.cell.removeprefix('lugs_')}",
+            "netlists": [record(target, nodes) for target, nodes in results.values()]}
+    os.makedirs(os.path.join(RECORDS, corner), exist_ok=True)
+    for path in (os.path.join(folder, "study.json"), os.path.join(RECORDS, corner, f"{args.cell}.json")):
+        with open(path, "w") as handle:
+            json.dump(data, handle, indent=1)
+
+    if empty:
+        print(f"study: no critical charge was found for {', '.join(empty)}, see the miss list", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -240,6 +240,8 @@ class CellSpacing:
         return next((node for node in self.nodes if node.name == name), None)
 
 
+# Rounded to the picometre, so that an on-grid distance such as
+# 330 database units reads exactly 0.33 and compares equal in tests.
 def micrometres(least, dbu):
     return None if least is None else round(least.distance() * dbu, 6)
 
@@ -269,7 +271,7 @@ def measure(path, name, inputs, pairs=(), reference=None):
     if not extracted.devices:
         raise CheckError(f"{name} has no MOS device")
     label_set = set(extracted.labels.values())
-    missing = [pin for pin in (*RAILS, *inputs) if pin not in label_set]
+    missing = [pin for pin in inputs if pin not in label_set]
     if missing:
         raise CheckError(f"no label {', '.join(missing)} on any extracted net")
 
@@ -298,11 +300,11 @@ def measure(path, name, inputs, pairs=(), reference=None):
         for node in (first, second):
             if node not in diffusions:
                 raise CheckError(f"pair node {node} is not a node of {name}")
-        least = pair_spacing((first, *diffusions[first]), (second, *diffusions[second]))
-        if least is None:
+        found = pair_spacing((first, *diffusions[first]), (second, *diffusions[second]))
+        if found is None:
             figures.append(PairFigure(first, second, None, None, None))
         else:
-            figures.append(PairFigure(first, second, micrometres(least.least, dbu), least.n_node, least.p_node))
+            figures.append(PairFigure(first, second, micrometres(found.least, dbu), found.n_node, found.p_node))
     return CellSpacing(nodes, figures)
 
 

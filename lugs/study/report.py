@@ -1,0 +1,225 @@
+# ==============================================================
+#  report.py  Study tables of doc/hardening from the bench records
+# ==============================================================
+
+import argparse
+import glob
+import json
+import os
+import sys
+
+from lugs.study import spacing
+from lugs.study.__main__ import RECORDS, commit
+
+CELLS   = ("lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie")
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+OUT     = "doc/hardening"
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read_records(folder=RECORDS):
+    records = {}
+    for corner in CORNERS:
+        for cell in CELLS:
+            path = os.path.join(folder, corner, f"{cell}.json")
+            try:
+                with open(path) as handle:
+                    records[(corner, cell)] = json.load(handle)
+            except (OSError, ValueError) as error:
+                raise ReportError(f"no readable study record {path}: {error}") from None
+    return records
+
+
+# --------------------------------------------------------------
+#  Rows of one cell and corner
+# --------------------------------------------------------------
+# Inner nodes are named apart by each netlist, so a kit node is
+# paired with the LUGS node that is struck in the same states and
+# senses. The output keeps its pin name in both.
+
+def strikes(netlist):
+    return {(node["name"], strike["state"], strike["sense"]): strike
+            for node in netlist["nodes"] for strike in node["strikes"]}
+
+
+def signature(node):
+    return frozenset((strike["state"], strike["sense"]) for strike in node["strikes"])
+
+
+def pairing(lugs, kit):
+    kit_by_signature = {}
+    for node in kit["nodes"]:
+        kit_by_signature.setdefault(signature(node), []).append(node["name"])
+    paired = {}
+    for node in lugs["nodes"]:
+        names = [name for name in kit_by_signature.get(signature(node), []) if name not in paired.values()]
+        if node["name"] in names:
+            paired[node["name"]] = node["name"]
+        elif len(names) == 1:
+            paired[node["name"]] = names[0]
+    return paired
+
+
+def charge_text(strike):
+    if strike is None:
+        return "not struck"
+    if strike["charge"] is None:
+        return f"miss, {strike['reason']}"
+    return f"{strike['charge']:.2f}"
+
+
+def least_text(netlist):
+    found = [strike for strike in strikes(netlist).values() if strike["charge"] is not None]
+    return f"{min(strike['charge'] for strike in found):.2f}" if found else "none"
+
+
+def cell_table(record):
+    netlists = {netlist["label"]: netlist for netlist in record["netlists"]}
+    lugs = netlists["lugs"]
+    unringed, kit = netlists.get("unringed"), netlists.get("kit")
+    inputs = " ".join(lugs["inputs"]) or "none"
+    columns = ["node", f"state ({inputs})", "strike", "LUGS (fC)"]
+    if kit:
+        columns += ["unringed (fC)", "kit node", "kit (fC)"]
+
+    rows = []
+    own = strikes(lugs)
+    other = strikes(unringed) if unringed else {}
+    theirs = strikes(kit) if kit else {}
+    paired = pairing(lugs, kit) if kit else {}
+    used = set()
+    for (name, state, sense), strike in own.items():
+        row = [name, state, f"{sense}-diffusion", charge_text(strike)]
+        if kit:
+            kit_name = paired.get(name)
+            key = (kit_name, state, sense)
+            used.add(key)
+            row += [charge_text(other.get((name, state, sense))), kit_name or "none",
+                    charge_text(theirs.get(key))]
+        rows.append(row)
+    for (name, state, sense), strike in theirs.items():
+        if (name, state, sense) not in used:
+            rows.append(["none", state, f"{sense}-diffusion", "not struck", "not struck", name, charge_text(strike)])
+    for node in lugs["nodes"]:
+        if not node["strikes"]:
+            rows.append([node["name"], "every", "none", node["reason"]] + (["", "", ""] if kit else []))
+    least = ["least", "", "", least_text(lugs)]
+    if kit:
+        least += [least_text(unringed), "", least_text(kit)]
+    rows.append(least)
+    return columns, rows
+
+
+def list_table(columns, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [columns] + rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines.extend(f"     - {value}".rstrip() for value in row[1:])
+    return lines
+
+
+def misses(records):
+    found = []
+    for (corner, cell), record in records.items():
+        for netlist in record["netlists"]:
+            for (name, state, sense), strike in strikes(netlist).items():
+                if strike["charge"] is None:
+                    found.append(f"{corner}, {netlist['label']} {netlist['cell']}, node {name}, "
+                                 f"state {state}, {sense}-strike: {strike['reason']}")
+    return found
+
+
+# --------------------------------------------------------------
+#  Page
+# --------------------------------------------------------------
+
+def page(records):
+    commits = sorted({record["commit"] for record in records.values()})
+    lines = [".. ==============================================================",
+             "..  critical_charge.rst  Generated by python3 -m lugs.study.report",
+             ".. ==============================================================",
+             "",
+             f"The figures below come from the study benches of ``signoff run signoff/lugs.toml`` at commit "
+             f"{', '.join(commits)}, read from the records in {RECORDS}.",
+             ""]
+    for cell in CELLS:
+        for corner in CORNERS:
+            record = records[(corner, cell)]
+            load = record["netlists"][0]["load_ff"]
+            title = f"{cell} at {corner}"
+            columns, rows = cell_table(record)
+            lines += [title, "-" * len(title), "",
+                      f"The critical charge of each node and state of {cell} at {corner} "
+                      f"({record['vdd']:g} V, load {load:.2f} fF) is given in the following table.", ""]
+            lines += list_table(columns, rows, [10, 14, 14, 14] + ([14, 10, 14] if len(columns) > 4 else []))
+            lines.append("")
+    missed = misses(records)
+    lines += ["Miss list", "---------", ""]
+    if missed:
+        lines += ["The following searches did not give a critical charge.", ""]
+        lines += [f"- {miss}" for miss in missed]
+    else:
+        lines += ["Every search of every netlist at both corners gave a critical charge, so the miss list "
+                  "is empty."]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------
+#  Node spacing
+# --------------------------------------------------------------
+
+def spacing_page(builds, commit):
+    node_rows, pair_rows = spacing.study_rows(builds)
+    failed = [row for row in node_rows + pair_rows if row.failed]
+    if failed:
+        raise ReportError("spacing failed: " + "; ".join(f"{row.cell} {row.build} {row.what} {row.note}"
+                                                          for row in failed))
+    lines = [".. ==============================================================",
+             "..  spacing.rst  Generated by python3 -m lugs.study.report",
+             ".. ==============================================================",
+             "",
+             f"The figures below come from ``python3 -m lugs.study.spacing`` at commit {commit}, on the "
+             "built GDS, the unringed GDS and the kit's GDS. Distances are in um.",
+             "",
+             "The least distance from each node's n-diffusion to ptap and from its p-diffusion to ntap is "
+             "given in the following table.",
+             ""]
+    rows = [[row.cell, row.build, row.source, row.what, *row.values, row.note] for row in node_rows
+            if row.values]
+    lines += list_table(["cell", "build", "GDS cell", "node", "n to ptap", "p to ntap", "named by"], rows,
+                        [14, 10, 16, 8, 10, 10, 10])
+    pairs = [[row.cell, row.build, row.what, *row.values, row.note] for row in pair_rows if row.values]
+    lines += ["", "The least distance from the n-diffusion of one output of lugs_tie to the p-diffusion of the "
+                  "other is given in the following table.", ""]
+    lines += list_table(["cell", "build", "pair", "n to p", "between"], pairs, [14, 10, 10, 10, 20])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lugs.study.report")
+    parser.add_argument("--records", default=RECORDS)
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--unringed", default="build/unringed/gds")
+    parser.add_argument("--out", default=OUT)
+    args = parser.parse_args(argv)
+    try:
+        records = read_records(args.records)
+        pages = {"critical_charge.rst": page(records),
+                 "spacing.rst": spacing_page([("built", args.gds), ("unringed", args.unringed),
+                                              ("kit", spacing.KIT_GDS)], commit())}
+    except ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(args.out, exist_ok=True)
+    for name, text in pages.items():
+        with open(os.path.join(args.out, name), "w") as handle:
+            handle.write(text)
+        print(f"report: wrote {os.path.join(args.out, name)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

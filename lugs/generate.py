@@ -77,6 +77,16 @@ def draw_frame(drawing, solid):
     drawing.box("NWell", -t.NWELL_SIDE, t.NWELL_EDGE, w + t.NWELL_SIDE, t.NWELL_TOP)
 
 
+def draw_field_poly(drawing, recipe):
+    if recipe.solid or recipe.nmos or recipe.pmos:
+        raise RecipeError(f"{recipe.name}: field poly needs an empty ring interior")
+    x0, x1 = t.FIELD_POLY_SIDE, drawing.width - t.FIELD_POLY_SIDE
+    if x1 - x0 < nm("Gat.a"):
+        raise RecipeError(f"{recipe.name}: field poly of {x1 - x0} nm between the side strips is under Gat.a")
+    for y0, y1 in (t.FIELD_POLY_NMOS, t.FIELD_POLY_PMOS):
+        drawing.box("GatPoly", x0, y0, x1, y1)
+
+
 # --------------------------------------------------------------
 #  Finger rows
 # --------------------------------------------------------------
@@ -213,6 +223,8 @@ def check_area(drawing):
 def draw(recipe):
     drawing = Drawing(recipe.name, recipe.sites * t.SITE_WIDTH)
     draw_frame(drawing, recipe.solid)
+    if recipe.field_poly:
+        draw_field_poly(drawing, recipe)
     if recipe.nmos and recipe.pmos:
         ends = {"N": draw_row(drawing, recipe, recipe.nmos, "nmos"),
                 "P": draw_row(drawing, recipe, recipe.pmos, "pmos")}

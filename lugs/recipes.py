@@ -22,19 +22,20 @@ class Row:
 
 @dataclass
 class Recipe:
-    name:      str
-    sites:     int
-    start:     int = 0
-    nmos:      Row = None
-    pmos:      Row = None
-    pads:      dict = field(default_factory=dict)
-    wires:     list = field(default_factory=list)
-    inputs:    tuple = ()
-    outputs:   tuple = ()
-    nodes:     dict = field(default_factory=dict)
-    logic:     list = field(default_factory=list)
-    solid:     bool = False
-    sizing:    str = ""
+    name:       str
+    sites:      int
+    start:      int = 0
+    nmos:       Row = None
+    pmos:       Row = None
+    pads:       dict = field(default_factory=dict)
+    wires:      list = field(default_factory=list)
+    inputs:     tuple = ()
+    outputs:    tuple = ()
+    nodes:      dict = field(default_factory=dict)
+    logic:      list = field(default_factory=list)
+    solid:      bool = False
+    field_poly: bool = False
+    sizing:     str = ""
 
     def column(self, index):
         return self.start + COLUMN_END + index * COLUMN_PITCH
@@ -148,10 +149,12 @@ def fill():
 # --------------------------------------------------------------
 # The ring alone keeps Activ density near that of the logic
 # cells, where solid tap would hold about 90 % (AFil.g1, AFil.g3).
+# Field poly inside the rings makes up the GatPoly that the logic
+# cells lack against GFil.g.
 
 def fill_2():
-    return Recipe("lugs_fill_2", sites=2,
-                  sizing="no devices, the two rings with an empty interior")
+    return Recipe("lugs_fill_2", sites=2, field_poly=True,
+                  sizing="no devices, the two rings with field GatPoly in their interior")
 
 
 RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}

@@ -141,6 +141,17 @@ PAD_INNER      = STRIP + nm("Gat.d") + PAD_POLY // 2
 # Channel track free for Metal1 jogs between the pad bands.
 JOG_LOW        = metal1_track(4)
 
+# --------------------------------------------------------------
+#  Field poly of an empty ring
+# --------------------------------------------------------------
+# Field GatPoly fills each region of a cell without devices, Gat.d
+# inside the ring Activ on every side, and lifts the GatPoly
+# density towards GFil.g.
+
+FIELD_POLY_SIDE = STRIP + nm("Gat.d")
+FIELD_POLY_NMOS = (RAIL_ACTIV + nm("Gat.d"), PTAP_MID[0] - nm("Gat.d"))
+FIELD_POLY_PMOS = (NTAP_MID[1] + nm("Gat.d"), VDD_STRIP - nm("Gat.d"))
+
 
 def height_budget():
     """Fixed bands of architecture 2.3, bottom to top, without the two fingers."""

@@ -192,3 +192,46 @@ def test_a_pin_off_the_tracks_lands_no_via1():
     others = db.Region(db.Box(650, 1350, 810, 2830))
     assert track_landings(pin, others, via1_landing()) == {}
     assert track_landings(db.Region(db.Box(160, 1350, 320, 2830)), others, via1_landing()) == {0: (240, 1350)}
+
+
+# --------------------------------------------------------------
+#  Field poly of lugs_fill_2
+# --------------------------------------------------------------
+
+def layer_region(cell, layer):
+    region = db.Region()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == t.LAYERS[layer]:
+            region.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    return region.merged()
+
+
+def test_ring_fill_carries_field_poly_in_both_regions():
+    cells = generate.build(["lugs_fill", "lugs_fill_2"])
+    poly = layer_region(cells["lugs_fill_2"], "GatPoly")
+    activ = layer_region(cells["lugs_fill_2"], "Activ")
+    width = RECIPES["lugs_fill_2"].sites * t.SITE_WIDTH
+    inset = t.STRIP + nm("Gat.d")
+    assert sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in poly.each())) == [
+        (inset, t.RAIL_ACTIV + nm("Gat.d"), width - inset, t.PTAP_MID[0] - nm("Gat.d")),
+        (inset, t.NTAP_MID[1] + nm("Gat.d"), width - inset, t.VDD_STRIP - nm("Gat.d"))]
+    assert (poly & activ).is_empty()
+    assert poly.separation_check(activ, nm("Gat.d")).is_empty()
+    assert not poly.separation_check(activ, nm("Gat.d") + generate.GRID).is_empty()
+    assert layer_region(cells["lugs_fill"], "GatPoly").is_empty()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: dataclasses.replace(r, solid=True), "needs an empty ring interior"),
+    (lambda r: dataclasses.replace(r, sites=1), "under Gat.a"),
+])
+def test_field_poly_that_cannot_fit_fails(monkeypatch, change, message):
+    monkeypatch.setitem(recipes.RECIPES, "lugs_fill_2", change(RECIPES["lugs_fill_2"]))
+    with pytest.raises(generate.RecipeError, match=f"lugs_fill_2: .*{message}"):
+        generate.build(["lugs_fill_2"])
+
+
+def test_field_poly_is_refused_beside_devices(monkeypatch):
+    monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", dataclasses.replace(RECIPES["lugs_inv_1"], field_poly=True))
+    with pytest.raises(generate.RecipeError, match="lugs_inv_1: field poly needs an empty ring interior"):
+        generate.build(["lugs_inv_1"])

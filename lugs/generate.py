@@ -46,8 +46,10 @@ class Drawing:
 # --------------------------------------------------------------
 #  Frame: boundary, rails, rings and wells
 # --------------------------------------------------------------
+# An unringed frame keeps the contacted rail strips, which still tie
+# both wells, and drops the mid and side strips (architecture 6.1).
 
-def draw_frame(drawing, solid):
+def draw_frame(drawing, solid, ringed=True):
     w, h = drawing.width, t.HEIGHT
     half = t.RAIL_WIDTH // 2
     drawing.box("prBoundary", 0, 0, w, h)
@@ -65,7 +67,7 @@ def draw_frame(drawing, solid):
         drawing.box("Activ", 0, 0, w, t.PTAP_MID[1])
         drawing.box("Activ", 0, t.NTAP_MID[0], w, h)
         drawing.box("pSD", t.SIDE_PSD_OUTER, 0, w - t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[1])
-    else:
+    elif ringed:
         drawing.box("Activ", 0, t.PTAP_MID[0], w, t.PTAP_MID[1])
         drawing.box("Activ", 0, t.NTAP_MID[0], w, t.NTAP_MID[1])
         drawing.box("pSD", t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[0], w - t.SIDE_PSD_OUTER, t.PTAP_MID_PSD[1])
@@ -220,9 +222,9 @@ def check_area(drawing):
 #  Cell
 # --------------------------------------------------------------
 
-def draw(recipe):
+def draw(recipe, ringed=True):
     drawing = Drawing(recipe.name, recipe.sites * t.SITE_WIDTH)
-    draw_frame(drawing, recipe.solid)
+    draw_frame(drawing, recipe.solid, ringed)
     if recipe.field_poly:
         draw_field_poly(drawing, recipe)
     if recipe.nmos and recipe.pmos:
@@ -272,14 +274,22 @@ def to_cell(drawing, pins):
     return cell
 
 
-def build(names):
+def has_devices(recipe):
+    return bool(recipe.nmos or recipe.pmos)
+
+
+def build(names, ringed=True):
     unknown = [name for name in names if name not in RECIPES]
     if unknown:
         raise RecipeError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(RECIPES)}")
+    if not ringed:
+        bare = [name for name in names if not has_devices(RECIPES[name])]
+        if bare:
+            raise RecipeError(f"{', '.join(bare)}: no devices, so no unringed build")
     cells = {}
     for name in names:
         recipe = RECIPES[name]
-        cells[name] = to_cell(draw(recipe), set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"})
+        cells[name] = to_cell(draw(recipe, ringed), set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"})
     return cells
 
 
@@ -295,12 +305,18 @@ def write(cell_list, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lugs.generate")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
-    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all, or all with devices when unringed)")
+    parser.add_argument("--unringed", action="store_true",
+                        help="drop the mid and side tap strips, keeping the rail strips (default out build/unringed/gds)")
+    parser.add_argument("--out")
     args = parser.parse_args(argv)
+    if args.out is None:
+        args.out = "build/unringed/gds" if args.unringed else "build/gds"
     names = args.cells or list(RECIPES)
+    if args.unringed and not args.cells:
+        names = [name for name in names if has_devices(RECIPES[name])]
     try:
-        cells = build(names)
+        cells = build(names, ringed=not args.unringed)
     except RecipeError as error:
         print(f"generate: {error}", file=sys.stderr)
         return 2

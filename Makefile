@@ -7,8 +7,9 @@ CELLS   ?=
 WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
+UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all cells gds geometry lef extract lib verilog corners block routed gatesim vectors probes signoff test clean
+.PHONY: all cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff test clean
 
 all: cells lib verilog block signoff
 
@@ -34,6 +35,13 @@ lef: gds
 
 extract: gds
 	signoff extract $(CONFIG) $(DRAWN)
+
+# Unringed builds of architecture 6.1 go to their own folder, with
+# their own signoff logs, so that the ringed views are never touched.
+unringed:
+	$(PYTHON) -m lugs.generate --unringed --out build/unringed/gds $(UNRINGED)
+	signoff extract $(CONFIG) -D central_gds=build/unringed/gds -j $(WORKERS) \
+	    --out build/unringed/signoff/extract --to build/unringed/extracted $(UNRINGED)
 
 lib: extract
 	$(PYTHON) -m lugs.char --workers $(WORKERS)

@@ -51,7 +51,9 @@ every sampled output. `make probes` runs the rule probes.
 `make unringed` draws lugs_inv_1, lugs_nand2_1 and lugs_aoi21_1 without
 their mid and side tap strips into build/unringed/gds and extracts them into
 build/unringed/extracted, leaving the ringed views in build/gds and
-build/extracted as they are.
+build/extracted as they are. CI judges them in drc and lvs against the same
+CDL with `signoff run signoff/lugs.toml -D central_gds=build/unringed/gds
+--only drc,lvs`.
 
 The project needs the `signoff` command, which judges what the project has
 built and builds nothing. Only a last line

@@ -7,10 +7,11 @@ CELLS   ?=
 WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
+UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all setup cells gds geometry lef extract lib verilog corners block routed gatesim vectors probes signoff test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff test clean
 
-all: cells lib verilog block signoff
+all: cells lib verilog unringed block signoff
 
 # --------------------------------------------------------------
 #  Python packages
@@ -43,6 +44,13 @@ lef: gds
 
 extract: gds
 	signoff extract $(CONFIG) $(DRAWN)
+
+# Unringed builds of architecture 6.1 go to their own folder, with
+# their own signoff logs, so that the ringed views are never touched.
+unringed: setup
+	$(PYTHON) -m lugs.generate --unringed --out build/unringed/gds $(UNRINGED)
+	signoff extract $(CONFIG) -D central_gds=build/unringed/gds -j $(WORKERS) \
+	    --out build/unringed/signoff/extract --to build/unringed/extracted $(UNRINGED)
 
 lib: extract
 	$(PYTHON) -m lugs.char --workers $(WORKERS)
@@ -85,7 +93,7 @@ vectors: setup
 probes: setup
 	$(PYTHON) -m lugs.probes
 
-signoff: cells lib verilog block
+signoff: cells lib verilog unringed block
 	signoff run $(CONFIG)
 
 test: setup

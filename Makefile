@@ -9,7 +9,7 @@ CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening test clean
 
 all: cells lib verilog unringed block signoff
 
@@ -95,6 +95,10 @@ probes: setup
 
 signoff: cells lib verilog unringed block
 	signoff run $(CONFIG)
+
+# Tables of doc/hardening from the study records of the last sign-off
+hardening: setup
+	$(PYTHON) -m lugs.study.report
 
 test: setup
 	$(PYTHON) -m pytest -q tests

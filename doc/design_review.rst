@@ -82,8 +82,10 @@ The findings and their cover are given in the following table.
      - A cell without rings has untied bodies and cannot be extracted.
      - breaks requirement 5
      - The unringed build keeps the contacted rail strips.
-     - Not built yet. The study run of build order step 4 extracts every
-       unringed central cell.
+     - ``make unringed`` draws and extracts the unringed central cells,
+       and the unringed step of ``.ci/run`` passes them in signoff's drc
+       and lvs against the same CDL. ``tests/test_unringed.py`` holds
+       their layers to the ringed build less the mid and side strips.
    * - DR-7
      - The energy hand check misses by a factor of 2 to 4.
      - breaks a requirement
@@ -140,11 +142,13 @@ DR-15 of the design review. Their state is given in the following table.
      - Sizing each cell at four copies of its own input lets the FO4 rule
        accept ever smaller devices, so that critical charge falls below
        the kit's.
-     - Not built yet. The sizing study will size each cell at the kit
-       cell's own FO4 load and require its least critical charge at that
-       load to be no lower than the kit cell's.
-     - signoff/pending rows plan:case:sizing_fixed_load and
-       lugs:spec:qcrit_ratio_CELL of each central cell.
+     - Partly built. The critical-charge benches drive every netlist at
+       the kit cell's own FO4 load, and signoff holds the LUGS cell's least
+       critical charge at that load to at least the kit cell's. The sizing
+       sweep comes with the energy study (issue 11).
+     - signoff's qcrit_ratio rows of each central cell at both corners,
+       and the signoff/pending row plan:case:sizing_fixed_load for the
+       sweep.
    * - DR-13 (case 2)
      - Same-sense node pairs of the DICE and BCDMR cells may sit at
        minimum Activ space, and a strike on one node at a time never
@@ -209,18 +213,23 @@ state is given in the following table.
    * - DR-18
      - A DICE node struck alone never upsets, so every single-node search
        of a DICE cell would be a miss with no cell figure.
-     - Not built yet. The critical-charge search will try the top of its
-       range first and report "no upset up to 1000 fC" as its own reason
-       on the miss list.
-     - signoff/pending rows lugs:spec:qcrit_misses_CELL of each central
-       cell, until the bench exists.
+     - Fixed for single nodes. The critical-charge search tries the top
+       of its range first and reports "no upset up to 1000 fC" as its own
+       reason on the miss list. The DICE pair strike comes with the
+       hardened cells.
+     - ``tests/test_study.py`` runs the bench on a node whose edge lies
+       just over 1000 fC and judges a search that never upsets, and both
+       are misses with that reason. signoff's qcrit_misses rows count the
+       misses of each central cell.
    * - DR-19
      - Two 1 % brackets of a critical-charge search can move a device
        width by two grid steps.
-     - Not built yet. The bisection narrows to 0.2 %, and its comparisons
-       are tested with unequal values in both orders.
-     - signoff/pending rows lugs:spec:qcrit_ratio_CELL of each central
-       cell, until the bench exists.
+     - Fixed. The bisection narrows to 0.2 % within at most 30
+       iterations, and the least over nodes and states is tested with
+       unequal values in both orders.
+     - ``tests/test_study.py`` judges brackets of 0.19 % and 0.21 % and a
+       search of 31 iterations. The fault least_not_reported must make the
+       least test fail.
 
 5 Faults found by the first review of the library
 =================================================

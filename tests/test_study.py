@@ -8,7 +8,7 @@ import os
 import pytest
 
 from lugs.study import __main__ as study
-from lugs.study import hand, kit, netlist, search, strike
+from lugs.study import hand, kit, netlist, report, search, strike
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "study")
@@ -220,3 +220,33 @@ def test_ngspice_failure_fails_the_search(tmp_path):
     path.write_text("* broken\nrbroken a\n")
     with pytest.raises(strike.StrikeError):
         hand.capacitor_ratio(str(path), 1.2, str(tmp_path / "run"))
+
+
+# --------------------------------------------------------------
+#  Report tables
+# --------------------------------------------------------------
+
+def node(name, *keys, charge=20.0):
+    return {"name": name, "reason": "", "strikes": [{"state": state, "sense": sense, "charge": charge,
+                                                     "reason": "" if charge else search.NO_UPSET}
+                                                    for state, sense in keys]}
+
+
+def test_kit_inner_nodes_pair_by_the_states_that_strike_them():
+    lugs = {"nodes": [node("Y", ("00", "n"), ("11", "p")), node("n1", ("10", "n"))]}
+    kit_cell = {"nodes": [node("net1", ("10", "n")), node("Y", ("00", "n"), ("11", "p"))]}
+    assert report.pairing(lugs, kit_cell) == {"Y": "Y", "n1": "net1"}
+
+
+def test_a_miss_reaches_the_miss_list_and_never_the_least():
+    netlist = {"label": "lugs", "cell": "lugs_inv_1", "inputs": ["A"], "load_ff": 11.47,
+               "nodes": [node("Y", ("0", "n"), charge=None), node("Z", ("1", "p"), charge=30.0)]}
+    records = {("typ_1p20V_25C", "lugs_inv_1"): {"netlists": [netlist]}}
+    assert report.least_text(netlist) == "30.00"
+    assert report.misses(records) == ["typ_1p20V_25C, lugs lugs_inv_1, node Y, state 0, n-strike: "
+                                      "no upset up to 1000 fC"]
+
+
+def test_a_missing_record_fails_the_report(tmp_path):
+    with pytest.raises(report.ReportError, match="no readable study record"):
+        report.read_records(str(tmp_path))

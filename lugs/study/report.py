@@ -145,6 +145,26 @@ def page(records):
              f"The figures below come from the study benches of ``signoff run signoff/lugs.toml`` at commit "
              f"{', '.join(commits)}, read from the records in {RECORDS}.",
              ""]
+    summary = []
+    for cell in CELLS:
+        for corner in CORNERS:
+            netlists = {netlist["label"]: netlist for netlist in records[(corner, cell)]["netlists"]}
+            texts = [least_text(netlists[label]) if label in netlists else "no netlist"
+                     for label in ("lugs", "unringed", "kit")]
+            ratio = (f"{float(texts[0]) / float(texts[2]):.3f}"
+                     if "kit" in netlists and "none" not in (texts[0], texts[2]) else "none")
+            count = sum(1 for netlist in netlists.values() for strike in strikes(netlist).values()
+                        if strike["charge"] is None)
+            summary.append([cell, corner, *texts, ratio, str(count)])
+    lines += ["Least critical charge", "---------------------", "",
+              "The least critical charge of each netlist over its nodes and states, in fC, the ratio of the "
+              "LUGS cell to the kit cell and the count of misses are given in the following table. The ratio "
+              "is taken from the rounded figures shown here, and signoff's qcrit_ratio from the bench's own.",
+              ""]
+    lines += list_table(["cell", "corner", "LUGS", "unringed", "kit", "ratio", "misses"], summary,
+                        [14, 18, 10, 10, 10, 10, 8])
+    lines.append("")
+
     for cell in CELLS:
         for corner in CORNERS:
             record = records[(corner, cell)]

@@ -1,0 +1,165 @@
+.. ==============================================================
+..  hardening.rst  Hardening study of the central LUGS cells
+.. ==============================================================
+
+=============================
+LUGS hardening study
+=============================
+
+1 Design of the study
+=====================
+
+The study measures what a single-event strike takes to upset each central
+cell. It runs on three extracted netlists of each of lugs_inv_1,
+lugs_nand2_1 and lugs_aoi21_1. These are the LUGS cell, its unringed build
+and the kit cell that it is compared with (sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_a21oi_1). lugs_tie is studied alone, because the kit has no cell
+with both ties.
+
+The unringed build has the same devices and wiring as the LUGS cell. It
+keeps the contacted rail strips and drops the mid and side strips of both
+rings (``make unringed``). Its wells are therefore still tied, and signoff
+passes it in drc and lvs against the same CDL. signoff extracts all three
+netlists, the kit cells by name.
+
+Each cell drives a fixed load of four times the typical capacitance of the
+kit cell's first input in the kit's typical Liberty. The same load serves
+the LUGS cell, its unringed build and the kit cell at both corners, so
+that a smaller cell cannot shrink its own load.
+
+The loads are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - LUGS cell
+     - kit cell
+     - kit first input
+     - load (fF)
+   * - lugs_inv_1
+     - sg13g2_inv_1
+     - A
+     - 11.47
+   * - lugs_nand2_1
+     - sg13g2_nand2_1
+     - A
+     - 11.54
+   * - lugs_aoi21_1
+     - sg13g2_a21oi_1
+     - A1
+     - 12.06
+   * - lugs_tie
+     - none
+     - none
+     - 11.47, the inverter's
+
+2 Strike bench
+==============
+
+A double-exponential current
+I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr)) strikes one node at a
+time. A node is every net with source or drain diffusion except the rails
+and the driven inputs. A strike on n-diffusion pulls its node down and is
+tried in every input state in which the node is at 1. A strike on
+p-diffusion pulls its node up and is tried in every state in which the
+node is at 0. A node is struck only with the diffusion types that it has
+in the layout. An upset is any output crossing VDD / 2.
+
+The critical charge is found by bisection in ngspice, one process for each
+node, state and sense. The top of the range is tried first and then the
+bottom. The bisection halves the range on a log scale until the bracket is
+narrow enough, and every trial is printed. The verdict is then judged again
+in Python from the printed trials. The least charge that upset is the
+critical charge of that search.
+
+The bench values are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - value
+     - setting
+   * - pulse rise time tr
+     - 5 ps
+   * - pulse fall time tf
+     - 50 ps
+   * - strike time
+     - 100 ps after the operating point
+   * - simulated time
+     - 700 ps, twelve fall times after the strike
+   * - largest time step
+     - 2 ps
+   * - search range
+     - 0.01 fC to 1000 fC
+   * - bracket width
+     - 0.2 %
+   * - iterations
+     - at most 30, 13 needed
+
+The width is tighter than one figure needs, because the study compares two
+searches, and two brackets of 1 % could move a device width by two grid
+steps (DR-19).
+
+A search is a miss when the top of the range does not upset ("no upset up
+to 1000 fC"), when the bottom already upsets, when its trials contradict
+each other, or when it has not narrowed within the iteration count. A miss
+is printed on the miss list with its reason and is never counted as a
+figure. A node that never holds the level its diffusion could upset, as
+both outputs of lugs_tie, is reported as not struck.
+
+3 Critical charge
+=================
+
+The cell figure is the least critical charge over every node and state.
+The bench ``study_CELL`` of signoff/lugs.toml prints it for each netlist,
+with the ratio of the LUGS cell to the kit cell (qcrit_ratio) and the count
+of misses (qcrit_misses). signoff runs the benches at both corners and
+holds qcrit_ratio to at least 1.0 and qcrit_misses to 0. After each run
+the bench records every search in build/study, and ``make hardening``
+writes the tables below from those records.
+
+.. include:: hardening/critical_charge.rst
+
+4 Hand check
+============
+
+A node with no restoring device is a plain capacitance, so the strike bench
+must find C * VDD / 2 for it. The bench ``hand`` strikes a bare 10 fF node
+held at VDD by a 1 TOhm resistor, and signoff holds the ratio of its
+critical charge to C * VDD / 2 (hand.qcrit_cap_ratio) between 0.95 and
+1.05 at both corners. The unit tests run the same bench on nodes whose
+edge lies just under and just over 1000 fC.
+
+5 Node spacing
+==============
+
+For every node the study measures on the GDS the least distance from its
+n-diffusion to ptap and from its p-diffusion to ntap, on the built cell,
+the unringed build and the kit cell's GDS. For lugs_tie it also gives the
+least distance from the n-diffusion of one output to the p-diffusion of
+the other. Inner nodes carry no label in either library, so each takes the
+name of the CDL net whose devices it matches.
+
+.. include:: hardening/spacing.rst
+
+6 What the bench cannot show
+============================
+
+The compact models have no substrate and no well. A strike in this bench
+is a current between a node and its rail, and no part of the circuit sees
+where a tap is. The rings therefore cannot change the critical charge of a
+single node here, and the LUGS cell and its unringed build give the same
+figures. The small differences from the kit cell come from the wiring
+capacitance of each layout.
+
+The spacing figures stand for what the bench cannot simulate. A tap near
+a diffusion collects the carriers that a strike leaves in the substrate or
+well and holds the body potential of the devices nearby, so that the
+well-potential lift of a heavy-ion strike stays small. In every built cell
+the nearest ptap to an NMOS node is the VSS rail strip, which the unringed
+build keeps, so the rings do not change the least n-diffusion-to-ptap
+distance. The ntap mid and side strips bring every p-diffusion nearer to
+ntap than the VDD rail strip alone. The well-lift model of the study, which
+turns these distances into a charge, is not built yet.

@@ -151,8 +151,8 @@ The compact models have no substrate and no well. A strike in this bench
 is a current between a node and its rail, and no part of the circuit sees
 where a tap is. The rings therefore cannot change the critical charge of a
 single node here, and the LUGS cell and its unringed build give the same
-figures. The small differences from the kit cell come from the wiring
-capacitance of each layout.
+figures. The kit cell has the same device widths, so the small differences
+from it come from the extracted wiring capacitance of each layout.
 
 The spacing figures stand for what the bench cannot simulate. A tap near
 a diffusion collects the carriers that a strike leaves in the substrate or

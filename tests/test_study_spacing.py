@@ -214,9 +214,9 @@ def test_a_missing_unringed_folder_fails_every_figure_of_it(built, tmp_path, cap
     output = capsys.readouterr().out
     unringed = rows_of(output, "unringed")
     assert [cell for cell, _, _, _ in unringed] == [cell.name for cell in spacing.CELLS]
-    assert all(rest == f"FAIL no folder {folder}" for _, _, _, rest in unringed)
-    assert f"lugs_tie      unringed  lugs_tie        -              FAIL no folder {folder}" in output
-    assert code == 1 and "spacing FAIL, 5 of" in output
+    assert all(rest == f"FAIL no folder {folder}" for cell, _, _, rest in unringed if cell != "lugs_tie")
+    assert [rest for cell, _, _, rest in unringed if cell == "lugs_tie"] == ["no unringed build"]
+    assert code == 1 and "spacing FAIL, 3 of" in output
 
 
 @pytest.mark.parametrize("broken", ["missing", "garbled"])

@@ -34,13 +34,14 @@ class StudyCell:
     kit:        str = None
     kit_inputs: tuple = ()
     pair:       tuple = ()
+    unringed:   bool = True
 
 
 CELLS = [
     StudyCell("lugs_inv_1",   "sg13g2_inv_1",   ("A",)),
     StudyCell("lugs_nand2_1", "sg13g2_nand2_1", ("A", "B")),
     StudyCell("lugs_aoi21_1", "sg13g2_a21oi_1", ("A1", "A2", "B1")),
-    StudyCell("lugs_tie",     pair=("HI", "LO")),
+    StudyCell("lugs_tie",     pair=("HI", "LO"), unringed=False),
 ]
 
 
@@ -343,6 +344,10 @@ def cell_rows(study, build, folder):
     if build == "kit" and study.kit is None:
         return ([Row(study.name, build, "-", "-", (), "no kit cell")],
                 [Row(study.name, build, "-", "-", (), "no kit cell")] if study.pair else [])
+
+    if build == "unringed" and not study.unringed:
+        return ([Row(study.name, build, "-", "-", (), "no unringed build")],
+                [Row(study.name, build, "-", "-", (), "no unringed build")] if study.pair else [])
 
     path, name, inputs, reference = build_case(study, build, folder)
 

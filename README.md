@@ -24,12 +24,38 @@ The cells drawn so far are listed in the following table.
 | lugs_aoi21_1 | Y = !((A1 & A2) \| B)     | 6     |
 | lugs_tie     | HI = 1, LO = 0            | 4     |
 | lugs_fill    | none, one site of solid tap | 1   |
-| lugs_fill_2  | none, rings with an empty interior | 2 |
+| lugs_fill_2  | none, rings with field GatPoly inside | 2 |
 
 The cells of the first release that are not drawn yet stand in
 `signoff/pending`, with every check that is not met yet.
 
-## 3 Commands
+## 3 Front-end density
+
+The logic cells hold about 9 % GatPoly against the 15 % of GFil.g, and the
+kit's GatPoly filler does not fit inside a LUGS row. lugs_fill_2 therefore
+carries field GatPoly in both ring interiors, Gat.d inside the ring Activ
+and with no Activ under it. The kit's density deck is run by
+`python3 -m lugs.density` on an array of about 1 mm square, whose rows
+repeat lugs_inv_1, lugs_nand2_1, lugs_aoi21_1 and lugs_tie followed by a
+gap of fill sites. Only the Activ and GatPoly rules (AFil and GFil) are
+judged, and the metal densities are left to the chip's own fill.
+
+The arrays gave the densities in the following table.
+
+| fill        | utilisation | Activ  | GatPoly | AFil and GFil markers    |
+|-------------|-------------|--------|---------|--------------------------|
+| lugs_fill   | 45.2 %      | 68.4 % | 4.1 %   | AFil.g1, AFil.g3, GFil.g |
+| lugs_fill_2 | 45.2 %      | 40.1 % | 24.9 %  | none                     |
+| lugs_fill_2 | 76.0 %      | 40.4 % | 16.4 %  | none                     |
+| lugs_fill_2 | 79.2 %      | 42.8 % | 13.8 %  | GFil.g                   |
+
+A core of LUGS logic cells filled with lugs_fill_2 falls below GFil.g above
+76.0 % utilisation, where the gap shrinks under 6 sites for 19 sites of
+logic. A denser core needs GatPoly from the chip's fill outside the rows.
+The figures were made by `python3 -m lugs.density --utilisation U --fill F
+--threads 1` at commit 14e319b.
+
+## 4 Commands
 
 The library is built and signed off with one command, and the tests run with
 another.
@@ -54,7 +80,7 @@ built and builds nothing. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
-## 4 Tools
+## 5 Tools
 
 The build uses Python 3 with gdstk and klayout (`requirements.txt`), the kit
 under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and

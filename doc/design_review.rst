@@ -207,9 +207,13 @@ state is given in the following table.
    * - DR-17
      - A 45 % array of LUGS cells holds about 2.3 % GatPoly against GFil.g's
        15 %, whichever fill is used.
-     - Not built yet. lugs_fill_2 will carry field GatPoly in its empty
-       interior.
-     - signoff/pending row plan:case:fill_gatpoly.
+     - Fixed. lugs_fill_2 carries field GatPoly in both ring interiors,
+       Gat.d inside the ring Activ, and the array is judged on AFil and
+       GFil only. The README states the utilisation limit.
+     - ``tests/test_density.py`` runs the kit's density deck on 1 mm
+       arrays. At 45 % the ring fill gives 24.9 % GatPoly with no AFil or
+       GFil marker and the solid fill 4.1 % with a GFil.g marker. The
+       ring fill holds GFil.g up to 76.0 % and fails it at 79.2 %.
    * - DR-18
      - A DICE node struck alone never upsets, so every single-node search
        of a DICE cell would be a miss with no cell figure.
@@ -275,3 +279,8 @@ changes. Their state is given in the following table.
      - ``tests/test_setup.py`` runs ``make gds`` in a new virtual
        environment without site packages. A whole ``make`` in such an
        environment ended in SIGNOFF OPEN with exit 0 at commit a018db1.
+   * - 4
+     - The fill cells carried no GatPoly, so a 45 % array of LUGS cells
+       held far less than GFil.g's 15 %, whichever fill was used.
+     - Fixed, as DR-17 in section 4.
+     - ``tests/test_density.py``, with the figures of DR-17.

@@ -40,7 +40,8 @@ repeat lugs_inv_1, lugs_nand2_1, lugs_aoi21_1 and lugs_tie followed by a
 gap of fill sites. Only the Activ and GatPoly rules (AFil and GFil) are
 judged, and the metal densities are left to the chip's own fill.
 
-The arrays gave the densities in the following table.
+The arrays gave the densities in the following table, from runs of
+`python3 -m lugs.density` at commit 14e319b.
 
 | fill        | utilisation | Activ  | GatPoly | AFil and GFil markers    |
 |-------------|-------------|--------|---------|--------------------------|

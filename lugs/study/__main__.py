@@ -10,7 +10,7 @@ import sys
 from dataclasses import asdict
 
 from lugs.recipes import RECIPES
-from lugs.study import kit, netlist, search, strike
+from lugs.study import energy, kit, netlist, search, strike
 
 UNRINGED = "build/unringed/extracted"
 RECORDS  = "build/study"
@@ -49,13 +49,35 @@ def summary(nodes):
     return search.least(searches), misses, [node for node in nodes if not node.strikes]
 
 
-def record(target, nodes):
-    return {"label": target.label, "cell": target.cell.name, "inputs": list(target.inputs),
+def record(target, nodes, measured):
+    data = {"label": target.label, "cell": target.cell.name, "inputs": list(target.inputs),
             "load_ff": target.load * 1e15,
             "nodes": [{"name": node.name, "reason": node.reason,
                        "strikes": [{"state": strike.label(state), "sense": sense, **asdict(result)}
                                    for (state, sense), result in node.strikes.items()]}
                       for node in nodes]}
+    if measured is not None:
+        data["arcs"] = [asdict(arc) for arc in measured.arcs]
+        data["leakage"] = {strike.label(state): value for state, value in measured.leakage.items()}
+    return data
+
+
+def energy_figures(measured):
+    """Energy, leakage and delay lines of the LUGS cell against the kit cell, and of each netlist."""
+    lines = []
+    if "lugs" in measured and "kit" in measured:
+        lugs, kit_result = measured["lugs"], measured["kit"]
+        ratio, pin = energy.energy_ratio(lugs, kit_result)
+        delay, _, _ = energy.delay_ratio(lugs, kit_result)
+        lines += [f"energy_ratio = {ratio:.6g}", f"leakage_ratio = {energy.leakage_ratio(lugs, kit_result):.6g}",
+                  f"delay_ratio = {delay:.6g}"]
+    for label, result in measured.items():
+        prefix = "" if label == "lugs" else f"{label}_"
+        slowest = energy.slowest(result)
+        lines += [f"{prefix}energy_cycle_fj = {slowest.cycle * 1e15:.6g}",
+                  f"{prefix}leakage_pw = {result.mean_leakage * 1e12:.6g}",
+                  f"{prefix}delay_ps = {slowest.slowest * 1e12:.6g}"]
+    return lines
 
 
 def commit():
@@ -101,16 +123,20 @@ def main(argv=None):
               "_HEADER, _NETLIST and _CORNER", file=sys.stderr)
         return 2
 
-    results = {}
+    results, measured = {}, {}
     try:
         for target in targets(args.cell, netlist_path, args.unringed):
             nodes = strike.study(target, header, vdd, os.path.join(folder, target.label), args.workers)
             results[target.label] = (target, nodes)
-    except (kit.KitError, netlist.NetlistError, strike.StrikeError) as error:
+            if target.inputs:
+                measured[target.label] = energy.measure(target, header, vdd,
+                                                        os.path.join(folder, target.label, "energy"), args.workers)
+        lines, empty = figures(results)
+        lines += energy_figures(measured)
+    except (kit.KitError, netlist.NetlistError, strike.StrikeError, energy.EnergyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
 
-    lines, empty = figures(results)
     for label, (target, nodes) in results.items():
         for (name, state, sense), reason in summary(nodes)[1]:
             print(f"miss {label} {target.cell.name} node {name} state {strike.label(state)} "
@@ -118,7 +144,7 @@ def main(argv=None):
 
     data = {"cell": args.cell, "corner": corner, "vdd": vdd, "commit": commit(),
             "command": f"signoff run signoff/lugs.toml, bench study_{args.cell.removeprefix('lugs_')}",
-            "netlists": [record(target, nodes) for target, nodes in results.values()]}
+            "netlists": [record(target, nodes, measured.get(label)) for label, (target, nodes) in results.items()]}
     os.makedirs(os.path.join(RECORDS, corner), exist_ok=True)
     for path in (os.path.join(folder, "study.json"), os.path.join(RECORDS, corner, f"{args.cell}.json")):
         with open(path, "w") as handle:

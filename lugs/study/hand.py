@@ -6,7 +6,8 @@ import argparse
 import os
 import sys
 
-from lugs.study import netlist, strike
+from lugs.recipes import RECIPES
+from lugs.study import energy, kit, netlist, strike
 
 # --------------------------------------------------------------
 #  Bare capacitor
@@ -36,6 +37,29 @@ def capacitor_ratio(header, vdd, folder, capacitance=CAPACITANCE):
 
 
 # --------------------------------------------------------------
+#  Energy of lugs_inv_1 at two loads
+# --------------------------------------------------------------
+# Doubling the load adds C1 * VDD^2 to the rising output's supply
+# energy and nearly nothing to the falling one (architecture 7).
+
+CELL = "lugs_inv_1"
+
+
+def energy_checks(netlist_path, header, vdd, folder):
+    """Hand-check figures of lugs_inv_1 at its FO4 load C1 and at 2 * C1."""
+    recipe = RECIPES[CELL]
+    load = kit.read_cell(kit.KIT_CELLS[CELL]).load
+    target = strike.Target("hand", netlist.read(netlist_path, CELL), recipe.inputs, recipe.outputs,
+                           netlist_path, load)
+    single = energy.measure(target, header, vdd, os.path.join(folder, "single"), load=load).arcs[0]
+    double = energy.measure(target, header, vdd, os.path.join(folder, "double"), load=2 * load).arcs[0]
+    added = load * vdd * vdd
+    return {"energy_rise_ratio":          (double.rise.supply - single.rise.supply) / added,
+            "energy_fall_share":          abs(double.fall.supply - single.fall.supply) / added,
+            "energy_rise_minus_fall_fJ":  (single.rise.energy - single.fall.energy) * 1e15}
+
+
+# --------------------------------------------------------------
 #  Command of signoff's [[bench]] hand
 # --------------------------------------------------------------
 
@@ -43,20 +67,23 @@ def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m lugs.study.hand").parse_args(argv)
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except (KeyError, ValueError):
-        print("hand: runs as the command of signoff's [[bench]] hand, which sets SIGNOFF_DIR, _VDD and _HEADER",
-              file=sys.stderr)
+        print("hand: runs as the command of signoff's [[bench]] hand, which sets SIGNOFF_DIR, _VDD, _HEADER "
+              "and _NETLIST", file=sys.stderr)
         return 2
     try:
         ratio, reason = capacitor_ratio(header, vdd, os.path.join(folder, "capacitor"))
-    except strike.StrikeError as error:
+        figures = energy_checks(netlist_path, header, vdd, os.path.join(folder, "energy"))
+    except (strike.StrikeError, energy.EnergyError, netlist.NetlistError, kit.KitError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
     if ratio is None:
         print(f"hand: the bare capacitor search is a miss, {reason}", file=sys.stderr)
         return 1
     print(f"qcrit_cap_ratio = {ratio:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

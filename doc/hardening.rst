@@ -144,7 +144,37 @@ name of the CDL net whose devices it matches.
 
 .. include:: hardening/spacing.rst
 
-6 What the bench cannot show
+6 Energy, delay and leakage
+===========================
+
+The same benches drive each input of the three netlists with a 50 ps slew
+(20 % to 80 %) at the fixed load. The other inputs sit at the first state,
+in counting order, in which that input alone switches the output, so the
+LUGS cell and the kit cell share their arcs. The input rises and falls
+once, and each output edge has a settling window of 1 ns.
+
+E_rise is the supply energy of the rising output less C_L * VDD^2, which
+the load takes. E_fall is the supply energy of the falling output. The
+leakage of the state after each edge is taken off over its window. The
+input's own gate charge is not counted, because its source supplies it.
+Standby leakage is the supply current times VDD in each input state.
+
+signoff holds three ratios of the LUGS cell to the kit cell at both
+corners. The energy ratio is that of E_rise + E_fall of the LUGS cell's
+slowest arc, at most 1.15. The leakage ratio is that of the mean leakage
+over the input states, at most 1.10. The delay ratio is the greatest over
+arcs and both edges of the LUGS delay over the kit delay of the same arc
+and edge, at most 1.5.
+
+The energy figures are checked by hand on lugs_inv_1 at its load C1 and at
+2 * C1. The rising supply energy must grow by C1 * VDD^2 within 2 %, the
+falling one by less than 5 % of it, and E_rise must exceed E_fall. The
+bench ``hand`` prints these three figures, and signoff holds them at both
+corners.
+
+.. include:: hardening/energy.rst
+
+7 What the bench cannot show
 ============================
 
 The compact models have no substrate and no well. A strike in this bench

@@ -158,6 +158,10 @@ the load takes. E_fall is the supply energy of the falling output. The
 leakage of the state after each edge is taken off over its window. The
 input's own gate charge is not counted, because its source supplies it.
 Standby leakage is the supply current times VDD in each input state.
+E_fall comes out slightly below zero on some arcs. The rising input
+couples charge onto the output through the gate-drain capacitance, and
+part of it flows back into VDD through the PMOS before that device turns
+off.
 
 signoff holds three ratios of the LUGS cell to the kit cell at both
 corners. The energy ratio is that of E_rise + E_fall of the LUGS cell's

@@ -80,7 +80,10 @@ their mid and side tap strips into build/unringed/gds and extracts them into
 build/unringed/extracted, leaving the ringed views in build/gds and
 build/extracted as they are. CI judges them in drc and lvs against the same
 CDL with `signoff run signoff/lugs.toml -D central_gds=build/unringed/gds
---only drc,lvs --out build/unringed/signoff/check`.
+--only drc,lvs --out build/unringed/signoff/check`. The hardening study
+runs inside sign-off as the benches study_CELL and hand, which record every
+search and edge in build/study, and `make hardening` then writes the tables
+of doc/hardening.rst from those records.
 
 The project needs the `signoff` command, which judges what the project has
 built and builds nothing. Only a last line

@@ -1,0 +1,251 @@
+# ==============================================================
+#  test_well.py  Well-lift model: body resistance, lift and onset
+# ==============================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from lugs import template as t
+from lugs.study import netlist, search, strike, well
+
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DBU   = 0.001
+SHEET = well.NOMINAL.pwell_sheet
+
+
+# --------------------------------------------------------------
+#  Hand-drawn case
+# --------------------------------------------------------------
+# One NMOS of 1.0 x 0.5 um Activ between VSS and Y with its gate on
+# A, and ptap strips 0.16 um wide, each with one contact as wide as
+# the strip.
+
+BELOW = ((-1000, -860, 2000, -700), (1420, -860, 1580, -700))
+RIGHT = ((1700, -1000, 1860, 2000), (1700, 1420, 1860, 1580))
+
+
+def write_case(path, taps, implant=True):
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("case")
+
+    def put(layer, box):
+        cell.shapes(layout.layer(*t.LAYERS[layer])).insert(db.Box(*box))
+
+    put("Activ", (0, 0, 1000, 500))
+    put("GatPoly", (435, -180, 565, 700))
+    put("GatPoly", (400, 700, 600, 900))
+    for net, (x, y) in (("VSS", (180, 250)), ("Y", (820, 250)), ("A", (500, 800))):
+        put("Cont", (x - 80, y - 80, x + 80, y + 80))
+        put("Metal1", (x - 120, y - 120, x + 120, y + 120))
+        cell.shapes(layout.layer(*t.LAYERS["Metal1.text"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
+    for strip, contact in taps:
+        put("Activ", strip)
+        if contact:
+            put("Cont", contact)
+        if implant:
+            put("pSD", (strip[0] - 30, strip[1] - 30, strip[2] + 30, strip[3] + 30))
+    layout.write(str(path))
+    return str(path)
+
+
+def only_body(path):
+    found = well.bodies(path, "case")
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("tap, gap, facing, path, total", [
+    (BELOW, 0.7, 1.0, 0.92, SHEET * 0.7 / 1.0 + 7.0 * 0.92 / 0.16 + 17.0),
+    (RIGHT, 0.7, 0.5, 1.17, SHEET * 0.7 / 0.5 + 7.0 * 1.17 / 0.16 + 17.0),
+])
+def test_a_rectangle_of_well_between_device_and_strip(tmp_path, tap, gap, facing, path, total):
+    body = only_body(write_case(tmp_path / "case.gds", [tap]))
+    assert (body.kind, body.gate, body.ends) == ("n", "A", ("VSS", "Y"))
+    assert body.gap == pytest.approx(gap) and body.facing == pytest.approx(facing)
+    assert body.well == pytest.approx(SHEET * gap / facing)
+    assert body.path == pytest.approx(path) and body.strip == pytest.approx(0.16)
+    assert body.resistance == pytest.approx(total)
+
+
+def test_the_nearest_strip_sets_the_body_even_at_a_higher_resistance(tmp_path):
+    near = ((1400, -1000, 1560, 2000), (1400, 1420, 1560, 1580))
+    body = only_body(write_case(tmp_path / "case.gds", [BELOW, near]))
+    assert body.gap == pytest.approx(0.4) and body.well == pytest.approx(SHEET * 0.4 / 0.5)
+
+
+def test_a_strip_one_unit_inside_the_device_edge_faces_it_and_one_at_the_edge_does_not(tmp_path):
+    inside = ((1700, 499, 1860, 2000), (1700, 1800, 1860, 1960))
+    body = only_body(write_case(tmp_path / "inside.gds", [inside]))
+    assert body.facing == pytest.approx(0.001)
+    level = ((1700, 500, 1860, 2000), (1700, 1800, 1860, 1960))
+    with pytest.raises(well.WellError, match="no ptap Activ faces"):
+        well.bodies(write_case(tmp_path / "level.gds", [level]), "case")
+
+
+def test_a_tap_without_a_contact_fails(tmp_path):
+    with pytest.raises(well.WellError, match="reaches no contact"):
+        well.bodies(write_case(tmp_path / "case.gds", [(BELOW[0], None)]), "case")
+
+
+def test_a_tap_without_its_implant_fails(tmp_path):
+    with pytest.raises(well.WellError, match="no ptap Activ"):
+        well.bodies(write_case(tmp_path / "case.gds", [BELOW], implant=False), "case")
+
+
+def test_a_missing_or_garbled_gds_fails(tmp_path):
+    with pytest.raises(well.WellError, match="no GDS"):
+        well.bodies(str(tmp_path / "absent.gds"), "case")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a layout")
+    with pytest.raises(well.WellError, match="cannot read"):
+        well.bodies(str(garbled), "case")
+
+
+def test_a_cell_without_a_kit_cell_or_a_readable_netlist_fails(tmp_path):
+    with pytest.raises(well.WellError, match="no kit cell"):
+        well.well_lift("lugs_tie", {}, {}, "header.spice", 1.2, str(tmp_path))
+    with pytest.raises(well.WellError, match="no GDS or netlist given for kit"):
+        given = {"lugs": "", "unringed": ""}
+        well.well_lift("lugs_inv_1", given, given, "header.spice", 1.2, str(tmp_path))
+    absent = {label: str(tmp_path / "absent") for label in well.PREFIXES}
+    with pytest.raises(well.WellError, match="cannot read"):
+        well.well_lift("lugs_inv_1", absent, absent, "header.spice", 1.2, str(tmp_path))
+
+
+# --------------------------------------------------------------
+#  Netlist devices on the GDS
+# --------------------------------------------------------------
+
+def case_cell(gate):
+    text = "\n".join([".subckt case A Y VDD VSS", f"X0 Y {gate} VSS VSS sg13_lv_nmos w=1u l=0.13u",
+                      ".ends case"])
+    return netlist.Cell("case", ["A", "Y", "VDD", "VSS"], text, {"Y": {"n"}, "VSS": {"n"}})
+
+
+def test_a_netlist_device_takes_the_body_of_its_gds_device(tmp_path):
+    devices = well.matched(case_cell("A"), well.bodies(write_case(tmp_path / "case.gds", [BELOW]), "case"))
+    assert [device.name for device in devices] == ["X0"]
+    assert devices[0].body.gap == pytest.approx(0.7) and devices[0].other("Y") == "VSS"
+
+
+def test_a_netlist_device_missing_on_the_gds_fails(tmp_path):
+    found = well.bodies(write_case(tmp_path / "case.gds", [BELOW]), "case")
+    with pytest.raises(well.WellError, match="no device on the GDS matches X0"):
+        well.matched(case_cell("B"), found)
+
+
+# --------------------------------------------------------------
+#  Printed lifts
+# --------------------------------------------------------------
+
+FORWARD = well.NOMINAL.forward
+
+
+def trials(*flags):
+    return [search.Trial(charge, flag) for charge, flag in zip((1000.0, 0.01, 3.0), flags)]
+
+
+@pytest.mark.parametrize("peak, upset, agrees", [
+    (FORWARD * (1 + 2 * well.PRINTED), True,  True),
+    (FORWARD * (1 + 2 * well.PRINTED), False, False),
+    (FORWARD * (1 - 2 * well.PRINTED), False, True),
+    (FORWARD * (1 - 2 * well.PRINTED), True,  False),
+    (FORWARD * (1 + well.PRINTED / 2), False, True),
+    (FORWARD * (1 - well.PRINTED / 2), True,  True),
+])
+def test_a_flag_must_agree_with_a_peak_past_the_printed_digits(peak, upset, agrees):
+    lifts = [(1000.0, 1.1), (0.01, 0.0), (3.0, peak)]
+    if agrees:
+        well.check_lifts(trials(True, False, upset), lifts, FORWARD)
+    else:
+        with pytest.raises(well.WellError, match="reads upset"):
+            well.check_lifts(trials(True, False, upset), lifts, FORWARD)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("lift 1000 1.1\nlift 0.01 abc\n", "unreadable lift line"),
+    ("lift 1000 1.1\nlift 0.01\n", "unreadable lift line"),
+    ("lift 1000 1.1\nlift 0.01 nan\n", "holds no charge and peak"),
+    ("lift 1000 1.1\n", "2 trials but 1 lifts"),
+    ("lift 1000 1.1\nlift 0.02 0.0\n", "does not follow the trial"),
+])
+def test_missing_or_garbled_lift_lines_fail(text, message):
+    output = text + "trial 1000 1\ntrial 0.01 0\nsearch done 0\n"
+    with pytest.raises(well.WellError, match=message):
+        well.judged(output, FORWARD)
+
+
+# --------------------------------------------------------------
+#  Model deck in ngspice
+# --------------------------------------------------------------
+# A stand-in sg13_lv_nmos holds only a capacitor from body to
+# source, so that a body held by 1 TOhm lifts by Q / C and the
+# onset is C times the forward voltage, and a body on a resistor
+# alone lifts by R times the pulse's peak current.
+
+HOLD = 1e12
+
+
+def hand_onset(tmp_path, capacitance, resistance):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([f".param cbody={capacitance:.6g}",
+                                 ".subckt sg13_lv_nmos d g s b w=1u l=1u",
+                                 "cbody b s {cbody}",
+                                 ".ends sg13_lv_nmos", ""]))
+    text = "\n".join([".subckt hand_well Y VDD VSS", "X0 Y VSS VSS VSS sg13_lv_nmos w=1u l=1u",
+                      f"rhold Y VDD {HOLD:g}", ".ends hand_well"])
+    cell = netlist.Cell("hand_well", ["Y", "VDD", "VSS"], text, {"Y": {"n"}, "VSS": {"n"}})
+    device = well.Device("X0", "n", "Y", "VSS", "VSS", "VSS",
+                         well.Body("n", "VSS", ("VSS", "Y"), db.Box(), well=resistance))
+    target = strike.Target("hand", cell, (), ("Y",), "", 10e-15)
+    found = well.onsets(target, [device], str(header), 1.2, str(tmp_path / "run"), FORWARD)
+    assert [(onset.node, onset.sense, onset.device) for onset in found] == [("Y", "n", "X0")]
+    return found[0].result
+
+
+def test_a_body_capacitance_lifts_at_c_times_the_forward_voltage(tmp_path):
+    result = hand_onset(tmp_path, 100e-15, HOLD)
+    assert result.found and result.charge == pytest.approx(100 * FORWARD, rel=2 * search.WIDTH)
+
+
+def test_a_body_resistor_lifts_at_the_pulse_peak(tmp_path):
+    rise, fall = strike.RISE, strike.FALL
+    peak = math.log(fall / rise) * fall * rise / (fall - rise)
+    share = (math.exp(-peak / fall) - math.exp(-peak / rise)) / (fall - rise)
+    result = hand_onset(tmp_path, 1e-18, 1000.0)
+    assert result.found and result.charge == pytest.approx(FORWARD / (1000.0 * share) * 1e15, rel=0.01)
+
+
+@pytest.mark.parametrize("edge, found, reason", [
+    (999.0, True, ""),
+    (1001.0, False, search.NO_UPSET),
+    (0.0101, True, ""),
+    (0.0099, False, search.BELOW_RANGE),
+])
+def test_an_onset_just_inside_and_just_past_each_end_of_the_range(tmp_path, edge, found, reason):
+    result = hand_onset(tmp_path, edge * 1e-15 / FORWARD, HOLD)
+    assert result.found == found and result.reason == reason
+    if found:
+        assert result.charge == pytest.approx(edge, rel=2 * search.WIDTH)
+
+
+# --------------------------------------------------------------
+#  Built inverter
+# --------------------------------------------------------------
+
+def test_rings_lower_the_pmos_body_and_leave_the_nmos_body(tmp_path):
+    for flags, folder in (([], "ringed"), (["--unringed"], "unringed")):
+        result = subprocess.run([sys.executable, "-m", "lugs.generate", *flags, "--out", str(tmp_path / folder),
+                                 "lugs_inv_1"], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+    ringed, unringed = ({body.kind: body for body in well.bodies(str(tmp_path / folder / "lugs_inv_1.gds"),
+                                                                   "lugs_inv_1")}
+                        for folder in ("ringed", "unringed"))
+    assert ringed["n"].resistance == pytest.approx(unringed["n"].resistance)
+    assert ringed["p"].resistance < unringed["p"].resistance / 2

@@ -229,8 +229,8 @@ def body_of(extracted, device, taps, contacts, constants, dbu):
         names.append("*" if net is None else extracted.labels.get(net.cluster_id, "*"))
     footprint = terminal_shapes(extracted.extractor, device).bbox()
     body = Body(kind, names[0], tuple(sorted(names[1:])), footprint)
-    where = f"{kind}-device with gate {body.gate} at ({footprint.center().x * dbu:.3f}, " \
-            f"{footprint.center().y * dbu:.3f}) um"
+    where = (f"{kind}-device with gate {body.gate} at ({footprint.center().x * dbu:.3f}, "
+             f"{footprint.center().y * dbu:.3f}) um")
 
     tap = taps.ptap if kind == "n" else taps.ntap
     faced = [(found, strip) for strip in strips(tap) for found in [facing(footprint, strip)] if found]
@@ -364,8 +364,8 @@ def model_wires(target, devices):
 
 def lift_lines(wire, device, source, forward):
     body, end = f"v({wire[body_net(device)]})", f"v({wire[source]})"
-    lift = f"{body} - {end}" if device.kind == "n" else f"{end} - {body}"
-    return [f"let peak = vecmax({lift})",
+    excess = f"{body} - {end}" if device.kind == "n" else f"{end} - {body}"
+    return [f"let peak = vecmax({excess})",
             "let upset = 0",
             f"if peak gt {forward:g}",
             "  let upset = 1",
@@ -373,7 +373,7 @@ def lift_lines(wire, device, source, forward):
             "echo \"lift $&q $&peak\""]
 
 
-def model_deck(target, devices, header, vdd, hit, device, forward, low=search.LOW, high=search.HIGH):
+def model_deck(target, devices, header, vdd, hit, device, forward):
     """Search deck of a strike on node hit.node that lands on device."""
     wire = model_wires(target, devices)
     source = device.other(hit.node)
@@ -406,7 +406,7 @@ def model_deck(target, devices, header, vdd, hit, device, forward, low=search.LO
                f"{strike.FALL:g} ]" for name in ("istrike", "ibody")),
              f"tran {strike.STEP:g} {strike.STOP:g} 0 {strike.LARGEST:g}",
              *lift_lines(wire, device, source, forward)]
-    lines += [".control", f"stop after {MOST_POINTS + 1}", *search.control(trial, low=low, high=high),
+    lines += [".control", f"stop after {MOST_POINTS + 1}", *search.control(trial),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -10,9 +10,11 @@ import sys
 from dataclasses import asdict
 
 from lugs.recipes import RECIPES
-from lugs.study import energy, kit, netlist, search, strike
+from lugs.study import energy, kit, netlist, search, strike, well
 
 UNRINGED = "build/unringed/extracted"
+GDS      = "build/gds"
+UNRINGED_GDS = "build/unringed/gds"
 RECORDS  = "build/study"
 
 
@@ -113,6 +115,7 @@ def main(argv=None):
     parser.add_argument("cell", choices=[name for name in RECIPES if RECIPES[name].nmos])
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--unringed", default=UNRINGED)
+    parser.add_argument("--unringed-gds", default=UNRINGED_GDS)
     args = parser.parse_args(argv)
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
@@ -133,7 +136,17 @@ def main(argv=None):
                                                         os.path.join(folder, target.label, "energy"), args.workers)
         lines, empty = figures(results)
         lines += energy_figures(measured)
-    except (kit.KitError, netlist.NetlistError, strike.StrikeError, energy.EnergyError) as error:
+        lifted = None
+        if args.cell in kit.KIT_CELLS:
+            lifted = well.well_lift(args.cell,
+                                    {"lugs": os.path.join(GDS, f"{args.cell}.gds"),
+                                     "unringed": os.path.join(args.unringed_gds, f"{args.cell}.gds"),
+                                     "kit": well.KIT_GDS},
+                                    {"lugs": netlist_path, "unringed": os.path.join(args.unringed, f"{args.cell}.spice"),
+                                     "kit": netlist_path},
+                                    header, vdd, os.path.join(folder, "well"), workers=args.workers)
+            lines += [f"{name} = {value:.6g}" for name, value in lifted.figures.items() if value is not None]
+    except (kit.KitError, netlist.NetlistError, strike.StrikeError, energy.EnergyError, well.WellError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
 
@@ -144,7 +157,8 @@ def main(argv=None):
 
     data = {"cell": args.cell, "corner": corner, "vdd": vdd, "commit": commit(),
             "command": f"signoff run signoff/lugs.toml, bench study_{args.cell.removeprefix('lugs_')}",
-            "netlists": [record(target, nodes, measured.get(label)) for label, (target, nodes) in results.items()]}
+            "netlists": [record(target, nodes, measured.get(label)) for label, (target, nodes) in results.items()],
+            "well_lift": lifted.figures if lifted else None}
     os.makedirs(os.path.join(RECORDS, corner), exist_ok=True)
     for path in (os.path.join(folder, "study.json"), os.path.join(RECORDS, corner, f"{args.cell}.json")):
         with open(path, "w") as handle:

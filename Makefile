@@ -9,7 +9,7 @@ CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening well test clean
 
 all: cells lib verilog unringed block signoff
 
@@ -99,6 +99,12 @@ signoff: cells lib verilog unringed block
 # Tables of doc/hardening from the study records of the last sign-off
 hardening: setup
 	$(PYTHON) -m lugs.study.report
+
+# Well-lift model at every end of its constants' ranges
+well: cells extract unringed
+	signoff extract $(CONFIG) sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 -j $(WORKERS) \
+	    --out build/kit/signoff --to build/kit
+	$(PYTHON) -m lugs.study.well --workers $(WORKERS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -178,7 +178,120 @@ corners.
 
 .. include:: hardening/energy.rst
 
-7 What the bench cannot show
+7 Well-lift model
+=================
+
+The well-lift model is a model and not a simulation of the well. Each
+device's body is its own node, joined to its rail through the well between
+the device's Activ and the nearest tap strip facing it (sheet resistance
+times gap over facing width), plus the silicided tap path to the nearest
+contact and the contact itself, all measured on the GDS. A strike adds a
+second pulse of equal charge into the struck device's body, holes into the
+p-well or electrons into the NWell. The onset charge is the least strike at
+which the body rises 0.6 V past the struck device's source. At 0.6 V the
+kit's 0.74 um sg13_lv_nmos passes 0.6 nA through its body junction, so this
+marks the start of injection at 25 C and not a clamp. The model has no well
+capacitance, no substrate path and no bipolar gain, so its figures rank
+layouts against each other rather than predict upset rates. The 0.6 V
+threshold is used at the slow corner's 125 C as well, where the junction
+turns on earlier.
+
+The constants of the model are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - constant
+     - value
+     - range
+     - source
+   * - p-well sheet resistance
+     - 3000 Ohm/sq
+     - none
+     - SG13G2 Layout Rules, section 6.5 (nmosi and nmosiHV), note 4
+   * - NWell sheet resistance
+     - 1000 Ohm/sq
+     - 500 to 2000
+     - assumed, the kit documentation gives no NWell figure
+   * - tap sheet resistance
+     - 7 Ohm/sq
+     - 7 to 79
+     - assumed as the salicided Rsil of the SG13G2 Process Specification,
+       section 2.7, up to the unsalicided pSD Activ RSPSD0 of section 2.13
+   * - contact resistance
+     - 17 Ohm
+     - none
+     - SG13G2 Process Specification, section 2.14, RCM1PSD and RCM1NSD
+   * - forward voltage
+     - 0.6 V
+     - 0.5 to 0.7
+     - assumed turn-on of the source junction at 25 C
+
+The study benches print the onset charge of the LUGS cell, its unringed
+build and the kit cell with the nominal constants, and signoff prints
+their ratio against the specification's stretch goal of 10. The ratio at
+each end of the ranges comes from ``make well`` (``python3 -m
+lugs.study.well``) at commit ef5af7b, at the typical corner, and is given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - constants
+     - lugs_inv_1
+     - lugs_nand2_1
+     - lugs_aoi21_1
+   * - nominal, onset of the LUGS cell (fC)
+     - 31.74
+     - 33.29
+     - 33.01
+   * - nominal, onset of the kit cell (fC)
+     - 24.00
+     - 24.99
+     - 20.07
+   * - nominal, ratio to the unringed build
+     - 1.00
+     - 1.00
+     - 1.00
+   * - NWell at 500 Ohm/sq
+     - 1.00
+     - 1.00
+     - 1.00
+   * - NWell at 2000 Ohm/sq
+     - 1.68
+     - 1.70
+     - 1.68
+   * - tap at 79 Ohm/sq
+     - 1.00
+     - 1.00
+     - 0.52
+   * - forward voltage 0.5 V
+     - 1.00
+     - 1.00
+     - 1.00
+   * - forward voltage 0.7 V
+     - 1.00
+     - 1.00
+     - 1.00
+
+The stretch goal of 10 is not met. An NMOS strike sets the onset of every
+cell, and the nearest ptap to each NMOS is the VSS rail strip 0.33 um away,
+which the unringed build keeps, so the ptap ring does not lower any NMOS
+body resistance in this model. The ntap ring does help the PMOS. It lowers
+the PMOS body resistance from about 1.0 kOhm to 0.4 kOhm, and the least
+PMOS-strike onset of lugs_inv_1 rises from 37.0 fC to 91.8 fC. Against the
+kit cells, whose VSS rail strips sit 0.44 um to 0.55 um from their NMOS,
+the LUGS cells need 1.3 to 1.6 times the charge.
+
+With an unsalicided tap (79 Ohm/sq) the ratio of lugs_aoi21_1 falls to
+0.52. Its A1 PMOS faces the mid ntap strip, which has no contact and is
+0.15 um wide, and reaches a rail contact only by a 3.77 um path along it.
+A contact on the mid strips would remove this weakness. It is not drawn in
+this release.
+
+8 What the bench cannot show
 ============================
 
 The compact models have no substrate and no well. A strike in this bench
@@ -195,5 +308,5 @@ well-potential lift of a heavy-ion strike stays small. In every built cell
 the nearest ptap to an NMOS node is the VSS rail strip, which the unringed
 build keeps, so the rings do not change the least n-diffusion-to-ptap
 distance. The ntap mid and side strips bring every p-diffusion nearer to
-ntap than the VDD rail strip alone. The well-lift model of the study, which
-turns these distances into a charge, is not built yet.
+ntap than the VDD rail strip alone. Section 7 turns these distances into a
+charge with the well-lift model.

@@ -3,6 +3,7 @@
 # ==============================================================
 
 import argparse
+import dataclasses
 import os
 import sys
 import tempfile
@@ -278,7 +279,35 @@ def has_devices(recipe):
     return bool(recipe.nmos or recipe.pmos)
 
 
-def build(names, ringed=True):
+# --------------------------------------------------------------
+#  Width variants of the sizing sweep
+# --------------------------------------------------------------
+
+def parse_widths(text):
+    """Wn and Wp in nm from 'WN,WP'."""
+    try:
+        nmos, pmos = (int(word) for word in text.split(","))
+    except ValueError:
+        raise RecipeError(f"widths '{text}' are not two whole numbers of nm, WN,WP") from None
+    return nmos, pmos
+
+
+def with_widths(recipe, nmos, pmos):
+    """The recipe with every NMOS finger at nmos and every PMOS finger at pmos nm."""
+    for kind, width, limit in (("nmos", nmos, t.NMOS_WIDTH_MAX), ("pmos", pmos, t.PMOS_WIDTH_MAX)):
+        if not 0 < width <= limit:
+            raise RecipeError(f"{recipe.name}: {kind} width {width} nm is outside the template's "
+                              f"finger limit of {limit} nm")
+        if width % GRID:
+            raise RecipeError(f"{recipe.name}: {kind} width {width} nm is off the {GRID} nm grid")
+    if not has_devices(recipe):
+        raise RecipeError(f"{recipe.name}: no devices, so no widths to set")
+    return dataclasses.replace(recipe, nmos=dataclasses.replace(recipe.nmos, width=nmos),
+                               pmos=dataclasses.replace(recipe.pmos, width=pmos),
+                               sizing=f"Wn {nmos / 1000:g} and Wp {pmos / 1000:g} um, a sizing sweep variant")
+
+
+def build(names, ringed=True, widths=None):
     unknown = [name for name in names if name not in RECIPES]
     if unknown:
         raise RecipeError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(RECIPES)}")
@@ -288,7 +317,7 @@ def build(names, ringed=True):
             raise RecipeError(f"{', '.join(bare)}: no devices, so no unringed build")
     cells = {}
     for name in names:
-        recipe = RECIPES[name]
+        recipe = RECIPES[name] if widths is None else with_widths(RECIPES[name], *widths)
         cells[name] = to_cell(draw(recipe, ringed), set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"})
     return cells
 
@@ -308,15 +337,24 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all, or all with devices when unringed)")
     parser.add_argument("--unringed", action="store_true",
                         help="drop the mid and side tap strips, keeping the rail strips (default out build/unringed/gds)")
+    parser.add_argument("--widths", metavar="WN,WP",
+                        help="draw the named cells with these NMOS and PMOS finger widths in nm (needs --out)")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
+
+    # A width variant must never land in the default build folder,
+    # where signoff and the views read the committed widths.
+    if args.widths is not None and (args.out is None or not args.cells):
+        print("generate: --widths draws named cells only, into a folder given by --out", file=sys.stderr)
+        return 2
     if args.out is None:
         args.out = "build/unringed/gds" if args.unringed else "build/gds"
     names = args.cells or list(RECIPES)
     if args.unringed and not args.cells:
         names = [name for name in names if has_devices(RECIPES[name])]
     try:
-        cells = build(names, ringed=not args.unringed)
+        widths = parse_widths(args.widths) if args.widths is not None else None
+        cells = build(names, ringed=not args.unringed, widths=widths)
     except RecipeError as error:
         print(f"generate: {error}", file=sys.stderr)
         return 2

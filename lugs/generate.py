@@ -344,8 +344,10 @@ def main(argv=None):
 
     # A width variant must never land in the default build folder,
     # where signoff and the views read the committed widths.
-    if args.widths is not None and (args.out is None or not args.cells):
-        print("generate: --widths draws named cells only, into a folder given by --out", file=sys.stderr)
+    if args.widths is not None and (args.out is None or not args.cells
+                                    or os.path.abspath(args.out) == os.path.abspath("build/gds")):
+        print("generate: --widths draws named cells only, into a folder given by --out other than build/gds",
+              file=sys.stderr)
         return 2
     if args.out is None:
         args.out = "build/unringed/gds" if args.unringed else "build/gds"

@@ -9,7 +9,7 @@ CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening sizing test clean
 
 all: cells lib verilog unringed block signoff
 
@@ -99,6 +99,11 @@ signoff: cells lib verilog unringed block
 # Tables of doc/hardening from the study records of the last sign-off
 hardening: setup
 	$(PYTHON) -m lugs.study.report
+
+# Width sweep of lugs_inv_1 (architecture 7), outside CI: about
+# three minutes on two workers, its runs in build/sizing
+sizing: setup
+	$(PYTHON) -m lugs.study.sizing --workers $(WORKERS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

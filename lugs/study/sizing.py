@@ -169,8 +169,11 @@ def write_header(folder, corner):
     return os.path.abspath(path)
 
 
+# signoff extract and the generator each keep more than one core
+# busy unless OpenMP is held to one thread, which takes no longer.
+
 def command(arguments, folder, what):
-    result = subprocess.run(arguments, capture_output=True, text=True)
+    result = subprocess.run(arguments, capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     with open(os.path.join(folder, f"{what}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode:
@@ -240,7 +243,7 @@ def drawn_widths(cell):
     return found["n"], found["p"]
 
 
-def measure(point_label, widths, target, header, vdd, folder):
+def measure(point_label, widths, target, folder, header, vdd):
     nodes = strike.study(target, header, vdd, os.path.join(folder, "strike"), workers=1)
     searches = {(node.name, state, sense): result
                 for node in nodes for (state, sense), result in node.strikes.items()}
@@ -263,16 +266,16 @@ def measure(point_label, widths, target, header, vdd, folder):
     return point
 
 
-def kit_point(root, header, vdd):
+def kit_run(root):
     folder = os.path.join(root, "kit")
     os.makedirs(folder, exist_ok=True)
     cell = kit.read_cell(KIT_CELL)
     path = extract(KIT_CELL, folder)
     target = strike.Target("kit", netlist.read(path, KIT_CELL), cell.inputs, cell.outputs, path, cell.load)
-    return measure("kit", drawn_widths(target.cell), target, header, vdd, folder), cell.load
+    return "kit", drawn_widths(target.cell), target, folder
 
 
-def variant_point(root, widths, load, header, vdd):
+def variant_run(root, widths, load):
     point_label = label(*widths)
     folder = os.path.join(root, point_label)
     os.makedirs(folder, exist_ok=True)
@@ -285,16 +288,17 @@ def variant_point(root, widths, load, header, vdd):
     target = strike.Target(point_label, netlist.read(path, CELL), recipe.inputs, recipe.outputs, path, load)
     if drawn_widths(target.cell) != widths:
         raise SizingError(f"{point_label}: the extracted netlist has widths {drawn_widths(target.cell)} nm")
-    return measure(point_label, widths, target, header, vdd, folder)
+    return point_label, widths, target, folder
 
 
 def sweep(pairs, root, workers):
     os.makedirs(root, exist_ok=True)
     corner = CORNERS[CORNER]
     header = write_header(root, corner)
-    reference, load = kit_point(root, header, corner.vdd)
+    run = kit_run(root)
+    reference, load = measure(*run, header, corner.vdd), run[2].load
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        points = list(pool.map(lambda widths: variant_point(root, widths, load, header, corner.vdd), pairs))
+        points = list(pool.map(lambda widths: measure(*variant_run(root, widths, load), header, corner.vdd), pairs))
     return reference, points, load
 
 

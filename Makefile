@@ -101,7 +101,7 @@ hardening: setup
 	$(PYTHON) -m lugs.study.report
 
 # Width sweep of lugs_inv_1 (architecture 7), outside CI: about
-# three minutes on two workers, its runs in build/sizing
+# 140 s on two workers, its runs in build/sizing
 sizing: setup
 	$(PYTHON) -m lugs.study.sizing --workers $(WORKERS)
 

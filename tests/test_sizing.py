@@ -92,6 +92,27 @@ def test_a_kit_cell_without_a_charge_or_an_empty_sweep_fails():
         sizing.choose([], KIT)
 
 
+def test_the_records_of_a_sweep_are_read_back(tmp_path):
+    points = [point(640, 1120, energy=3.4e-15), point(740, 1120)]
+    choice = sizing.choose(points, KIT)
+    path = tmp_path / "sizing.json"
+    sizing.write_records(path, KIT, points, choice, 11.47e-15, "abc1234", 140)
+    reference, read, load, revision = sizing.read_records(path)
+    assert (reference, read, revision) == (KIT, points, "abc1234")
+    assert math.isclose(load, 11.47e-15)
+
+
+@pytest.mark.parametrize("text", [None, "", "{\"kit\": {}}", "not json",
+                                  "{\"kit\": {\"label\": \"kit\"}, \"points\": [], \"load_ff\": 11.47, "
+                                  "\"commit\": \"x\"}"])
+def test_missing_or_garbled_records_fail(tmp_path, text):
+    path = tmp_path / "sizing.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="cannot read|garbled"):
+        sizing.read_records(path)
+
+
 # --------------------------------------------------------------
 #  Widths
 # --------------------------------------------------------------

@@ -9,7 +9,7 @@ CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1
 
-.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening well test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening well sizing test clean
 
 all: cells lib verilog unringed block signoff
 
@@ -105,6 +105,11 @@ well: cells extract unringed
 	signoff extract $(CONFIG) sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 -j $(WORKERS) \
 	    --out build/kit/signoff --to build/kit
 	$(PYTHON) -m lugs.study.well --workers $(WORKERS)
+
+# Width sweep of lugs_inv_1 (architecture 7), outside CI, with
+# its runs in build/sizing
+sizing: setup
+	$(PYTHON) -m lugs.study.sizing --workers $(WORKERS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

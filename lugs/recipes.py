@@ -62,8 +62,9 @@ def inverter():
     recipe = Recipe("lugs_inv_1", sites=4, start=column_on_track(1, 2),
                     inputs=("A",), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("not", "Y", "A")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit inverter's, until the sizing study")
-    recipe.nmos = Row(740,  ["VSS", "Y"], ["A"])
+                    sizing="Wn 0.64 and Wp 1.12 um, the least energy per cycle of the sizing sweep that keeps "
+                           "the kit inverter's critical charge and delay bounds")
+    recipe.nmos = Row(640,  ["VSS", "Y"], ["A"])
     recipe.pmos = Row(1120, ["VDD", "Y"], ["A"])
     y = recipe.column(1)
     recipe.pads = {"A": metal2_track(1)}
@@ -80,7 +81,8 @@ def nand2():
     recipe = Recipe("lugs_nand2_1", sites=5, start=column_on_track(1, 2),
                     inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("nand", "Y", "A", "B")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's, until the sizing study")
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's; at the sweep's Wn of 0.64 um the least critical "
+                           "charge falls below the kit cell's")
     recipe.nmos = Row(740,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
     recipe.pmos = Row(1120, ["VDD", "Y", "VDD"], ["B", "A"])
     c1, c2 = recipe.column(1), recipe.column(2)
@@ -103,7 +105,8 @@ def aoi21():
     recipe = Recipe("lugs_aoi21_1", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
                     inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("and", "both", "A1", "A2"), ("nor", "Y", "both", "B")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's, until the sizing study")
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's; at the sweep's Wn of 0.64 um the least critical "
+                           "charge falls below the kit cell's")
     recipe.nmos = Row(740,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))
     recipe.pmos = Row(1120, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: PMOS_JOG_LIFT})
     c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)

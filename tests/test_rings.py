@@ -138,7 +138,7 @@ def test_every_line_is_printed_with_its_verdict(built):
 
 @pytest.mark.parametrize("name, layer, box, place", [
     ("lugs_inv_1",   "Activ", (0, 600, 150, 1100),
-     "ptap leaves NMOS Activ (0.540, 0.480)-(1.350, 1.220) um outside its holes, "
+     "ptap leaves NMOS Activ (0.540, 0.480)-(1.350, 1.120) um outside its holes, "
      "missing ring part (0.000, 0.600)-(0.150, 1.100) um"),
     ("lugs_inv_1",   "Activ", (1770, 3000, 1920, 3500),
      "ntap leaves PMOS Activ (0.540, 2.920)-(1.350, 4.040) um outside its holes, "

@@ -178,7 +178,38 @@ corners.
 
 .. include:: hardening/energy.rst
 
-7 Well-lift model
+7 Sizing
+========
+
+The sizing sweep (``make sizing``) draws lugs_inv_1 at 104 pairs of
+widths, with Wn from 0.64 um to 0.78 um and Wp from 0.88 um to 1.44 um.
+Each pair is extracted with signoff and measured at typ_1p20V_25C at the
+kit inverter's FO4 load of 11.47 fF. Wn cannot go below 0.64 um, where the
+output column of the template holds only one contact, nor above the
+template's 0.78 um. The least critical charge is that of the n-diffusion
+strike on the high output, so it follows Wp and reaches the kit inverter's
+25.53 fC at Wp 1.12 um, while no pair is slower than 1.17 times the kit
+inverter.
+
+The pair of least energy that meets both bounds is Wn 0.64 um and Wp
+1.12 um, at 1.019 times the kit inverter's energy per cycle against 1.058
+at the kit's own widths. Its critical charge agrees with the kit
+inverter's only within the 0.2 % bracket of the search, so it meets the
+bound with no margin. lugs_inv_1 takes these widths. The row "recipe
+widths" of the table below gives the widths that the recipe held when the
+sweep ran.
+
+lugs_nand2_1 and lugs_aoi21_1 keep Wn 0.74 um. Built with Wn 0.64 um, their
+study benches gave a critical-charge ratio of 0.922 and 0.999 against the
+kit cells, under the bound of 1.0. The sweep itself covers only the
+inverter.
+
+.. include:: hardening/sizing.rst
+
+.. image:: hardening/sizing.png
+   :width: 90 %
+
+8 Well-lift model
 =================
 
 The well-lift model is a model and not a simulation of the well. Each
@@ -291,7 +322,7 @@ With an unsalicided tap (79 Ohm/sq) the ratio of lugs_aoi21_1 falls to
 A contact on the mid strips would remove this weakness. It is not drawn in
 this release.
 
-8 What the bench cannot show
+9 What the bench cannot show
 ============================
 
 The compact models have no substrate and no well. A strike in this bench
@@ -308,5 +339,5 @@ well-potential lift of a heavy-ion strike stays small. In every built cell
 the nearest ptap to an NMOS node is the VSS rail strip, which the unringed
 build keeps, so the rings do not change the least n-diffusion-to-ptap
 distance. The ntap mid and side strips bring every p-diffusion nearer to
-ntap than the VDD rail strip alone. Section 7 turns these distances into a
+ntap than the VDD rail strip alone. Section 8 turns these distances into a
 charge with the well-lift model.

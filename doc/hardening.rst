@@ -199,9 +199,10 @@ bound with no margin. lugs_inv_1 takes these widths. The row "recipe
 widths" of the table below gives the widths that the recipe held when the
 sweep ran.
 
-lugs_nand2_1 and lugs_aoi21_1 keep Wn 0.74 um. Built with Wn 0.64 um, their
-study benches gave a critical-charge ratio of 0.922 and 0.999 against the
-kit cells, under the bound of 1.0. The sweep itself covers only the
+lugs_nand2_1 and lugs_aoi21_1 keep Wn 0.74 um. In a trial build of commit
+f1a39f9 with Wn 0.64 um in all three recipes and CDLs, ``signoff run
+signoff/lugs.toml --only spec`` gave these two cells a critical-charge ratio
+of 0.922 and 0.999 against the kit cells, under the bound of 1.0. The sweep itself covers only the
 inverter.
 
 .. include:: hardening/sizing.rst

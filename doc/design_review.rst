@@ -91,8 +91,11 @@ The findings and their cover are given in the following table.
      - breaks a requirement
      - E_rise is supply energy less C_L * VDD^2, E_fall is supply energy,
        and the hand check doubles the load.
-     - Not built yet. The hand-check test on lugs_inv_1 comes with build
-       order step 4.
+     - The bench ``hand`` of signoff/lugs.toml runs lugs_inv_1 at its FO4
+       load and at twice that load at both corners, and signoff holds the
+       rising difference to C1 * VDD^2 within 2 %, the falling one under
+       5 % of it and E_rise above E_fall. ``tests/test_energy.py`` runs
+       the same check on the extracted lugs_nand2_1 of the test cases.
    * - DR-8
      - 7 x 7 flip-flop constraint tables overrun the characterisation
        budget.
@@ -142,13 +145,13 @@ DR-15 of the design review. Their state is given in the following table.
      - Sizing each cell at four copies of its own input lets the FO4 rule
        accept ever smaller devices, so that critical charge falls below
        the kit's.
-     - Partly built. The critical-charge benches drive every netlist at
-       the kit cell's own FO4 load, and signoff holds the LUGS cell's least
-       critical charge at that load to at least the kit cell's. The sizing
-       sweep comes with the energy study (issue 11).
-     - signoff's qcrit_ratio rows of each central cell at both corners,
-       and the signoff/pending row plan:case:sizing_fixed_load for the
-       sweep.
+     - Fixed. The critical-charge benches drive every netlist at the kit
+       cell's own FO4 load, and the sizing sweep of lugs_inv_1 chooses the
+       widths of least energy whose least critical charge at that load is
+       at least the kit inverter's.
+     - signoff's qcrit_ratio rows of each central cell at both corners.
+       ``make sizing`` runs the sweep outside CI, and
+       ``tests/test_sizing.py`` holds its choice to both bounds.
    * - DR-13 (case 2)
      - Same-sense node pairs of the DICE and BCDMR cells may sit at
        minimum Activ space, and a strike on one node at a time never

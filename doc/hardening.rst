@@ -264,7 +264,7 @@ The study benches print the onset charge of the LUGS cell, its unringed
 build and the kit cell with the nominal constants, and signoff prints
 their ratio against the specification's stretch goal of 10. The ratio at
 each end of the ranges comes from ``make well`` (``python3 -m
-lugs.study.well``) at commit ef5af7b, at the typical corner, and is given
+lugs.study.well``) at commit 382a58b, at the typical corner, and is given
 in the following table.
 
 .. list-table::
@@ -276,7 +276,7 @@ in the following table.
      - lugs_nand2_1
      - lugs_aoi21_1
    * - nominal, onset of the LUGS cell (fC)
-     - 31.74
+     - 31.65
      - 33.29
      - 33.01
    * - nominal, onset of the kit cell (fC)
@@ -292,7 +292,7 @@ in the following table.
      - 1.00
      - 1.00
    * - NWell at 2000 Ohm/sq
-     - 1.68
+     - 1.67
      - 1.70
      - 1.68
    * - tap at 79 Ohm/sq
@@ -313,7 +313,7 @@ cell, and the nearest ptap to each NMOS is the VSS rail strip 0.33 um away,
 which the unringed build keeps, so the ptap ring does not lower any NMOS
 body resistance in this model. The ntap ring does help the PMOS. It lowers
 the PMOS body resistance from about 1.0 kOhm to 0.4 kOhm, and the least
-PMOS-strike onset of lugs_inv_1 rises from 37.0 fC to 91.8 fC. Against the
+PMOS-strike onset of lugs_inv_1 rises from 37.1 fC to 92.1 fC. Against the
 kit cells, whose VSS rail strips sit 0.44 um to 0.55 um from their NMOS,
 the LUGS cells need 1.3 to 1.6 times the charge.
 

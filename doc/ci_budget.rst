@@ -133,3 +133,58 @@ signoff reports the time of the faults check as a whole and not per fault,
 so the budget line of each fault that DR-9 asks for is not measured yet.
 The whole run took about 6.5 minutes.
 
+
+5 Ring repairs and hardening study (issues 9, 10 and 11)
+========================================================
+
+The figures below are those that ``.ci/run`` printed on a clean clone of
+main at commit 382a58b, on this machine's 8 cores. The study benches run
+inside the signoff step, one ngspice run a core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - step
+     - planned
+     - measured
+     - status
+   * - install (apt, pip)
+     - 3 min
+     - 1 s
+     - within, the packages were already present
+   * - generate, own geometry checks, LEF (``make cells``)
+     - 1 min
+     - 3 s
+     - within
+   * - unringed builds with their drc and lvs run
+     - none of its own
+     - 10 s
+     - taken from the margin
+   * - characterisation of the combinational cells, 2 corners
+     - 8 min
+     - 12 s
+     - within, 5 s and 7 s
+   * - block synthesis, place and route (``make routed``)
+     - 6 min
+     - 7 s
+     - within
+   * - block Icarus against ngspice
+     - 3 min
+     - 72 s
+     - within
+   * - unit tests with the rule probes, the cell DRC and the density arrays
+     - 1 min and 2 min
+     - 237 s
+     - over both lines together, because the density test now runs four
+       1 mm arrays (two at 45 % and two beside the GatPoly limit)
+   * - critical-charge, energy and well-lift benches, 2 corners, 3 builds
+     - 6 min
+     - 44 s
+     - within, the spec check of the signoff step
+   * - signoff run with the routed block and seven fault entries
+     - 5 min and 6 min
+     - 155 s
+     - within, of which the faults check takes 110 s
+
+The whole run took about 8.5 minutes.

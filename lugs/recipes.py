@@ -160,4 +160,28 @@ def fill_2():
                   sizing="no devices, the two rings with field GatPoly in their interior")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}
+# --------------------------------------------------------------
+#  lugs_nor2_1
+# --------------------------------------------------------------
+
+def nor2():
+    recipe = Recipe("lugs_nor2_1", sites=5, start=column_on_track(1, 2),
+                    inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
+                    logic=[("nor", "Y", "A", "B")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit nor2's; nand2 and aoi21 fall below the kit's "
+                           "critical charge at the sweep's Wn of 0.64 um, so the kit widths stay until this "
+                           "cell's study bench has run")
+    recipe.nmos = Row(740,  ["VSS", "Y", "VSS"], ["A", "B"])
+    recipe.pmos = Row(1120, ["VDD", "n1", "Y"], ["A", "B"], bare=("n1",))
+    c1, c2 = recipe.column(1), recipe.column(2)
+
+    # Y climbs over the bare n1 column and jogs to the PMOS drain at
+    # its lowest contact, above the pad band, so that the B strap can
+    # sit right of it.
+    recipe.pads = {"A": metal2_track(1), "B": metal2_track(3)}
+    recipe.wires = [strap("A", 1), strap("B", 3),
+                    ("Y", [(c1, "N"), (c1, ("P", c2)), (c2, "P")])]
+    return recipe
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2(), nor2())}

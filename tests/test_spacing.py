@@ -164,6 +164,7 @@ def test_the_built_tie_passes_with_its_distance(built):
     ("lugs_inv_1",   "one node (Y high), no pair to space"),
     ("lugs_nand2_1", "one node (Y high), no pair to space"),
     ("lugs_aoi21_1", "one node (Y high), no pair to space"),
+    ("lugs_nor2_1",  "one node (Y high), no pair to space"),
     ("lugs_fill",    "no nodes, no pair to space"),
     ("lugs_fill_2",  "no nodes, no pair to space"),
 ])

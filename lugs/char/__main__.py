@@ -13,8 +13,8 @@ from lugs.char.liberty import library
 from lugs.char.measure import MeasureError
 from lugs.recipes import RECIPES
 
-# Characterised in the order of the library's cell list
-CELLS     = ["lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie", "lugs_fill", "lugs_fill_2"]
+# Every drawn cell, in the order of the recipes
+CELLS     = list(RECIPES)
 
 # The netlists that signoff extract writes, and no other
 EXTRACTED = "build/extracted"

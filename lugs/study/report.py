@@ -9,9 +9,10 @@ import os
 import sys
 
 from lugs.study import spacing
+from lugs.study.kit import KIT_CELLS
 from lugs.study.__main__ import RECORDS, commit
 
-CELLS   = ("lugs_inv_1", "lugs_nand2_1", "lugs_aoi21_1", "lugs_tie")
+CELLS   = (*KIT_CELLS, "lugs_tie")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 OUT     = "doc/hardening"
 
@@ -203,7 +204,7 @@ def energy_page(records, commit_text):
              f"{commit_text}, read from the records in {RECORDS}. Delays are in ps from the input's 50 % point "
              "to the output's, and energies in fJ.",
              ""]
-    for cell in CELLS[:3]:
+    for cell in KIT_CELLS:
         for corner in CORNERS:
             record = records[(corner, cell)]
             netlists = {netlist["label"]: netlist for netlist in record["netlists"]}

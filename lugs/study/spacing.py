@@ -41,6 +41,7 @@ CELLS = [
     StudyCell("lugs_inv_1",   "sg13g2_inv_1",   ("A",)),
     StudyCell("lugs_nand2_1", "sg13g2_nand2_1", ("A", "B")),
     StudyCell("lugs_aoi21_1", "sg13g2_a21oi_1", ("A1", "A2", "B1")),
+    StudyCell("lugs_nor2_1",  "sg13g2_nor2_1",  ("A", "B")),
     StudyCell("lugs_tie",     pair=("HI", "LO"), unringed=False),
 ]
 

@@ -4,8 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, PAD_INNER, PMOS_JOG, PMOS_JOG_LIFT, WIRE,
-                           WIRE_SPACE, metal2_track)
+from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, NMOS_JOG, NMOS_JOG_LIFT, PAD_INNER, PMOS_JOG,
+                           PMOS_JOG_LIFT, WIRE, WIRE_SPACE, metal2_track)
 
 # Centre distance of two Metal1 wires at minimum space
 CLEAR = WIRE + WIRE_SPACE
@@ -160,4 +160,30 @@ def fill_2():
                   sizing="no devices, the two rings with field GatPoly in their interior")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}
+# --------------------------------------------------------------
+#  lugs_oai21_1
+# --------------------------------------------------------------
+
+def oai21():
+    # The dual of lugs_aoi21_1 is drawn upside down. The bare column
+    # sits in the PMOS stack, and the jog joins the two n1 columns
+    # below the NMOS pads. A2 sits next to Y in the PMOS stack, as
+    # in the kit's o21ai.
+    recipe = Recipe("lugs_oai21_1", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
+                    inputs=("A1", "A2", "B1"), outputs=("Y",), nodes={"Y": "high"},
+                    logic=[("or", "either", "A1", "A2"), ("nand", "Y", "either", "B1")],
+                    sizing="Wn 0.74 and Wp 1.12 um, the kit o21ai's, kept until this cell's study bench has run "
+                           "because the sweep's Wn of 0.64 um put stacked _1 cells under the kit's critical charge")
+    recipe.nmos = Row(740,  ["Y", "n1", "VSS", "n1"], ["B1", "A2", "A1"], lift={2: NMOS_JOG_LIFT})
+    recipe.pmos = Row(1120, ["VDD", "Y", "p1", "VDD"], ["B1", "A2", "A1"], bare=("p1",))
+    c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)
+    b1, a2 = c0 - CLEAR, c1 + CLEAR
+    y = metal2_track(2)
+    recipe.pads = {"B1": b1, "A2": a2, "A1": c3}
+    recipe.wires = [strap("B1", 0, b1), strap("A2", 3, a2), strap("A1", 4, c3),
+                    ("Y",  [(c0, "N"), (c0, JOG_LOW), (y, JOG_LOW), (y, ("P", c1))]),
+                    ("n1", [(c1, NMOS_JOG), (c3, NMOS_JOG)])]
+    return recipe
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2(), oai21())}

@@ -116,6 +116,11 @@ PMOS_CONTACT_BOTTOM = PMOS_PAD[1] + nm("M1.c1") + WIRE_SPACE + nm("M1.c1")
 PMOS_JOG            = PMOS_PAD_MID + WIRE_END + WIRE_SPACE + WIRE // 2
 PMOS_JOG_LIFT       = PMOS_JOG + WIRE // 2 + WIRE_SPACE + nm("M1.c1")
 
+# The NMOS jog mirrors it one space below the strap ends, and a
+# column it passes over stops its contacts one space below it.
+NMOS_JOG            = NMOS_PAD_MID - WIRE_END - WIRE_SPACE - WIRE // 2
+NMOS_JOG_LIFT       = NMOS_JOG - WIRE // 2 - WIRE_SPACE - nm("M1.c1")
+
 # --------------------------------------------------------------
 #  Bands across the width
 # --------------------------------------------------------------

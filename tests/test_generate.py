@@ -235,3 +235,19 @@ def test_field_poly_is_refused_beside_devices(monkeypatch):
     monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", dataclasses.replace(RECIPES["lugs_inv_1"], field_poly=True))
     with pytest.raises(generate.RecipeError, match="lugs_inv_1: field poly needs an empty ring interior"):
         generate.build(["lugs_inv_1"])
+
+
+# --------------------------------------------------------------
+#  Columns under a jog
+# --------------------------------------------------------------
+
+def test_a_lifted_nmos_column_stops_its_contacts_below_the_jog():
+    recipe = RECIPES["lugs_oai21_1"]
+    (index, lift), = recipe.nmos.lift.items()
+    x = recipe.column(index)
+    cell = generate.build(["lugs_oai21_1"])["lugs_oai21_1"]
+    contacts = layer_region(cell, "Cont") & db.Region(db.Box(x - t.CONTACT // 2, t.NMOS_BOTTOM,
+                                                             x + t.CONTACT // 2, t.NMOS_PAD[0]))
+    assert contacts.count() >= 1
+    assert contacts.bbox().top <= lift
+    assert lift + nm("M1.c1") + nm("M1.b") == t.NMOS_JOG - t.WIRE // 2

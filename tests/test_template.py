@@ -80,6 +80,12 @@ def test_pmos_jog_keeps_metal1_space_to_straps_and_lifted_contacts():
     assert t.PMOS_JOG_LIFT - nm("M1.c1") - (t.PMOS_JOG + t.WIRE // 2) == nm("M1.b")
 
 
+def test_nmos_jog_keeps_metal1_space_to_straps_and_lifted_contacts():
+    strap_bottom = t.NMOS_PAD_MID - t.WIRE_END
+    assert strap_bottom - (t.NMOS_JOG + t.WIRE // 2) == nm("M1.b")
+    assert t.NMOS_JOG - t.WIRE // 2 - (t.NMOS_JOG_LIFT + nm("M1.c1")) == nm("M1.b")
+
+
 def test_nearest_pad_keeps_gate_poly_off_the_side_strip():
     assert t.PAD_INNER - t.PAD_POLY // 2 - t.STRIP == nm("Gat.d")
 

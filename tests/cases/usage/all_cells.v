@@ -12,10 +12,12 @@ module secded(a, b, c, y, hi, lo);
   wire n1;
   wire n2;
   wire n3;
+  wire n4;
   lugs_nand2_1 _1_ (.A(a), .B(b), .Y(n1));
   lugs_aoi21_1 _2_ (.A1(n1), .A2(c), .B(a), .Y(n2));
   lugs_nor2_1 _3_ (.A(n2), .B(b), .Y(n3));
-  lugs_inv_1 _4_ (.A(n3), .Y(y));
+  lugs_oai21_1 _7_ (.A1(n3), .A2(c), .B1(b), .Y(n4));
+  lugs_inv_1 _4_ (.A(n4), .Y(y));
   lugs_tie _5_ (.HI(hi));
   lugs_tie _6_ (.LO(lo));
 endmodule

@@ -156,6 +156,9 @@ def draw_row(drawing, recipe, row, kind):
         drawing.wire_box(net, x - t.WIRE // 2, bottom, x + t.WIRE // 2, top)
         ends[x] = stack[-1] + t.CONTACT // 2 if kind == "nmos" else stack[0] + t.CONTACT // 2
 
+    # Gates of one net in a row share a single pad; their poly bars
+    # merge into a comb along the pad band.
+    padded = set()
     for index, net in enumerate(row.gates):
         left = recipe.column(index) + t.GATE_OFFSET
         right = left + t.GATE_LENGTH
@@ -171,6 +174,9 @@ def draw_row(drawing, recipe, row, kind):
         else:
             drawing.box("GatPoly", left, pad_poly[0], right, y1 + nm("Gat.c"))
         drawing.box("GatPoly", min(left, pad_left), pad_poly[0], max(right, pad_right), pad_poly[1])
+        if net in padded:
+            continue
+        padded.add(net)
         drawing.box("Cont", x - t.CONTACT // 2, pad[0], x + t.CONTACT // 2, pad[1])
         middle = (pad[0] + pad[1]) // 2
         drawing.wire_box(net, x - t.WIRE // 2, middle - t.WIRE_END, x + t.WIRE // 2, middle + t.WIRE_END)

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, PAD_INNER, PMOS_JOG, PMOS_JOG_LIFT, WIRE,
-                           WIRE_SPACE, metal2_track)
+                           WIRE_SPACE, metal1_track, metal2_track)
 
 # Centre distance of two Metal1 wires at minimum space
 CLEAR = WIRE + WIRE_SPACE
@@ -160,4 +160,32 @@ def fill_2():
                   sizing="no devices, the two rings with field GatPoly in their interior")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}
+# --------------------------------------------------------------
+#  lugs_inv_4
+# --------------------------------------------------------------
+# Four fingers a row, the Y columns between rail columns, and the A
+# gates of each row joined by one poly comb to a pad at the left.
+# Seven sites leave the five columns 40 nm of play, too little to put
+# a Y column on a Metal2 track, so a stub on track 3 above the middle
+# rail column carries the output's Via1.
+
+def inverter_4():
+    recipe = Recipe("lugs_inv_4", sites=7, start=column_on_track(2, 3),
+                    inputs=("A",), outputs=("Y",), nodes={"Y": "high"},
+                    logic=[("not", "Y", "A")],
+                    sizing="Wn 4 x 0.74 and Wp 4 x 1.12 um, the kit inv_4's 2.96 and 4.48 um, sized as the kit inv_4 "
+                           "at its own FO4 load with four fingers of the kit inverter's widths")
+    recipe.nmos = Row(740,  ["VSS", "Y", "VSS", "Y", "VSS"], ["A", "A", "A", "A"])
+    recipe.pmos = Row(1120, ["VDD", "Y", "VDD", "Y", "VDD"], ["A", "A", "A", "A"])
+    c1, c3 = recipe.column(1), recipe.column(3)
+    y = metal2_track(3)
+    recipe.pads = {"A": metal2_track(1)}
+    recipe.wires = [strap("A", 1),
+                    ("Y", [(c1, "N"), (c1, "P")]),
+                    ("Y", [(c3, "N"), (c3, "P")]),
+                    ("Y", [(c1, JOG_LOW), (c3, JOG_LOW)]),
+                    ("Y", [(y, JOG_LOW), (y, metal1_track(5))])]
+    return recipe
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2(), inverter_4())}

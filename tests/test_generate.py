@@ -235,3 +235,22 @@ def test_field_poly_is_refused_beside_devices(monkeypatch):
     monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", dataclasses.replace(RECIPES["lugs_inv_1"], field_poly=True))
     with pytest.raises(generate.RecipeError, match="lugs_inv_1: field poly needs an empty ring interior"):
         generate.build(["lugs_inv_1"])
+
+
+# --------------------------------------------------------------
+#  Gates of one net in a row
+# --------------------------------------------------------------
+
+def test_gates_of_one_net_share_one_pad_and_one_poly_comb():
+    recipe = RECIPES["lugs_inv_4"]
+    cell = generate.build(["lugs_inv_4"])["lugs_inv_4"]
+    contacts = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Cont"]]
+    poly = layer_region(cell, "GatPoly")
+    x = recipe.pads["A"]
+    for kind, pad in (("nmos", t.NMOS_PAD), ("pmos", t.PMOS_PAD)):
+        row = getattr(recipe, kind)
+        assert row.gates == ["A"] * 4
+        in_band = [(round(x0 * 1000), round(x1 * 1000)) for (x0, y0), (x1, y1) in contacts
+                   if (round(y0 * 1000), round(y1 * 1000)) == pad]
+        assert in_band == [(x - t.CONTACT // 2, x + t.CONTACT // 2)], kind
+    assert poly.count() == 2

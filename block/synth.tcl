@@ -24,8 +24,9 @@ synth -top secded -flatten
 abc -liberty $liberty -script "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;&get,-n;&dch,-f;&put;map,-a;topo"
 hilomap -hicell lugs_tie HI -locell lugs_tie LO
 
-# Ports joined straight to other ports get two inverters, because
-# the router needs a cell on every net and LUGS has no buffer yet.
+# Ports joined straight to other ports get two inverters, the second
+# a lugs_inv_4, because the router needs a cell on every net and
+# LUGS has no buffer yet.
 opt_clean -purge
 insbuf
 techmap -map block/buffer.v

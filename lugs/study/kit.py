@@ -16,6 +16,7 @@ KIT_CELLS = {
     "lugs_aoi21_1": "sg13g2_a21oi_1",
     "lugs_nor2_1":  "sg13g2_nor2_1",
     "lugs_oai21_1": "sg13g2_o21ai_1",
+    "lugs_inv_4":   "sg13g2_inv_4",
 }
 
 FANOUT = 4

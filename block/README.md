@@ -30,11 +30,12 @@ is flagged as a double error.
 
 The constant `code_id` places lugs_tie through Yosys's hilomap, with both
 its HI and LO outputs in use. The data bits of `code` are copies of `data`,
-and each such port pair gets two lugs_inv_1 in series (`buffer.v`), because
-the library has no buffer yet and the router needs a cell on every net.
+and each such port pair gets a lugs_inv_1 followed by a lugs_inv_4 that
+drives the output port (`buffer.v`), because the library has no buffer yet
+and the router needs a cell on every net.
 
-ABC chooses lugs_inv_1, lugs_nand2_1 and lugs_aoi21_1 on its own, so no
-cell is instantiated in the RTL. The flow's cell-usage check
+ABC chooses lugs_inv_1, lugs_nand2_1, lugs_aoi21_1, lugs_nor2_1 and
+lugs_oai21_1 on its own, so no cell is instantiated in the RTL. The flow's cell-usage check
 (`python3 -m lugs.usage`) fails the build if a logic cell is ever missing
 from the mapped netlist, and such a cell is then instantiated here.
 lugs_fill_2 and lugs_fill are placed in every free site after placement.

@@ -195,15 +195,19 @@ def rows_of(output, build):
 def test_kit_cells_are_printed_by_their_own_net_names(built, tmp_path, capsys):
     code = spacing.main(["--gds", str(built), "--unringed", str(tmp_path / "unringed")])
     kit = rows_of(capsys.readouterr().out, "kit")
-    assert [(cell, source, node) for cell, source, node, _ in kit] == [
+    rows = [(cell, source, node) for cell, source, node, _ in kit]
+    assert rows[:6] == [
         ("lugs_inv_1",   "sg13g2_inv_1",   "Y"),
         ("lugs_nand2_1", "sg13g2_nand2_1", "Y"),
         ("lugs_nand2_1", "sg13g2_nand2_1", "net1"),
         ("lugs_aoi21_1", "sg13g2_a21oi_1", "Y"),
         ("lugs_aoi21_1", "sg13g2_a21oi_1", "net1"),
         ("lugs_aoi21_1", "sg13g2_a21oi_1", "net2"),
-        ("lugs_tie",     "-",              "-"),
     ]
+    assert rows[-1] == ("lugs_tie", "-", "-")
+    kits = {study.name: study.kit for study in spacing.CELLS if study.kit}
+    assert {cell for cell, _, _ in rows[:-1]} == set(kits)
+    assert all(source == kits[cell] for cell, source, _ in rows[:-1])
     assert not any(spacing.FAIL in rest for _, _, _, rest in kit)
     assert code == 1
 
@@ -216,7 +220,8 @@ def test_a_missing_unringed_folder_fails_every_figure_of_it(built, tmp_path, cap
     assert [cell for cell, _, _, _ in unringed] == [cell.name for cell in spacing.CELLS]
     assert all(rest == f"FAIL no folder {folder}" for cell, _, _, rest in unringed if cell != "lugs_tie")
     assert [rest for cell, _, _, rest in unringed if cell == "lugs_tie"] == ["no unringed build"]
-    assert code == 1 and "spacing FAIL, 3 of" in output
+    unbuilt = sum(1 for study in spacing.CELLS if study.unringed)
+    assert code == 1 and f"spacing FAIL, {unbuilt} of" in output
 
 
 @pytest.mark.parametrize("broken", ["missing", "garbled"])
@@ -239,7 +244,8 @@ def test_a_broken_built_file_fails_the_command(built, tmp_path, capsys, broken):
 def test_a_missing_kit_file_fails_the_command(built, tmp_path, capsys):
     code = spacing.main(["--gds", str(built), "--unringed", str(built), "--kit", str(tmp_path / "kit.gds")])
     kit = rows_of(capsys.readouterr().out, "kit")
-    assert [rest.startswith("FAIL no GDS at") for _, _, _, rest in kit] == [True, True, True, False]
+    kits = sum(1 for study in spacing.CELLS if study.kit)
+    assert [rest.startswith("FAIL no GDS at") for _, _, _, rest in kit] == [True] * kits + [False]
     assert code == 1
 
 

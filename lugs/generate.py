@@ -34,6 +34,7 @@ class Drawing:
         self.shapes = []
         self.metal = []
         self.labels = []
+        self.names = []
 
     def box(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -240,12 +241,21 @@ def draw(recipe, ringed=True):
     check_area(drawing)
     pins = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
     for net in sorted(pins):
-        boxes = [box for name, box in drawing.metal if name == net]
-        if not boxes:
-            raise RecipeError(f"{recipe.name}: pin {net} has no Metal1")
-        x0, y0, x1, y1 = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
-        drawing.labels.append((net, ((x0 + x1) // 2, (y0 + y1) // 2)))
+        drawing.labels.append((net, label_point(drawing, net, "pin")))
+
+    # Inner nodes of the spacing check
+    for net in sorted(set(recipe.nodes) - pins):
+        drawing.names.append((net, label_point(drawing, net, "node")))
     return drawing
+
+
+def label_point(drawing, net, kind):
+    """Centre of the largest Metal1 box of net."""
+    boxes = [box for name, box in drawing.metal if name == net]
+    if not boxes:
+        raise RecipeError(f"{drawing.name}: {kind} {net} has no Metal1")
+    x0, y0, x1, y1 = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
+    return (x0 + x1) // 2, (y0 + y1) // 2
 
 
 def to_cell(drawing, pins):
@@ -269,9 +279,10 @@ def to_cell(drawing, pins):
             cell.add(gdstk.Polygon(polygon.points, layer=metal[0], datatype=metal[1]))
             if net in pins:
                 cell.add(gdstk.Polygon(polygon.points, layer=pin[0], datatype=pin[1]))
-    text = t.LAYERS["Metal1.text"]
-    for net, (x, y) in drawing.labels:
-        cell.add(gdstk.Label(net, (x * um, y * um), layer=text[0], texttype=text[1]))
+    for layer, labels in (("Metal1.text", drawing.labels), ("Metal1.net", drawing.names)):
+        number, texttype = t.LAYERS[layer]
+        for net, (x, y) in labels:
+            cell.add(gdstk.Label(net, (x * um, y * um), layer=number, texttype=texttype))
     return cell
 
 

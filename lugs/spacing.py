@@ -133,9 +133,9 @@ def meets(squared, dbu, limit=t.S_MIN):
 #  Node diffusion from the extracted nets
 # --------------------------------------------------------------
 # Source and drain diffusion is Activ minus GatPoly; it connects
-# through Cont to Metal1, where the 8/25 labels name the nets.
-# KLayout names a net with several labels by joining them with
-# commas.
+# through Cont to Metal1, where the 8/25 labels name the pin nets
+# and 8/0 texts the inner nodes. KLayout names a net with several
+# labels by joining them with commas.
 
 def layer_index(layout, name):
     index = layout.find_layer(*t.LAYERS[name])
@@ -163,12 +163,13 @@ def node_diffusions(layout, cell, nodes):
     cont  = extractor.make_polygon_layer(layer_index(layout, "Cont"), "cont")
     metal = extractor.make_polygon_layer(layer_index(layout, "Metal1"), "metal1")
     text  = extractor.make_text_layer(layer_index(layout, "Metal1.text"), "metal1_text")
+    names = extractor.make_text_layer(layer_index(layout, "Metal1.net"), "metal1_names")
     diffusion = activ - poly
     extractor.register(diffusion, "diffusion")
 
     for layer in (diffusion, poly, cont, metal):
         extractor.connect(layer)
-    for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal), (metal, text)):
+    for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal), (metal, text), (metal, names)):
         extractor.connect(lower, upper)
     extractor.extract_netlist()
 

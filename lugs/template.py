@@ -7,6 +7,8 @@ from lugs.rules import nm
 # --------------------------------------------------------------
 #  Kit layers
 # --------------------------------------------------------------
+# Inner nodes are named by a text on the Metal1 drawing layer. The
+# LEF writer reads only Metal1.text, so the name makes no pin.
 
 LAYERS = {
     "Activ":      (1, 0),
@@ -15,6 +17,7 @@ LAYERS = {
     "Metal1":     (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text":(8, 25),
+    "Metal1.net": (8, 0),
     "pSD":        (14, 0),
     "NWell":      (31, 0),
     "prBoundary": (189, 4),

@@ -104,7 +104,31 @@ def test_pins_are_labelled_on_pin_shapes():
         assert labels == set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
         pins = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Metal1.pin"]]
         for label in cell.labels:
-            assert any(p.contain(label.origin) for p in pins), (name, label.text)
+            # An inner node's name stays off the pin shapes
+            on_pin = any(p.contain(label.origin) for p in pins)
+            assert on_pin == ((label.layer, label.texttype) == t.LAYERS["Metal1.text"]), (name, label.text)
+
+
+# --------------------------------------------------------------
+#  Inner nodes
+# --------------------------------------------------------------
+
+def test_inner_nodes_are_named_on_their_metal():
+    for name, cell in generate.build(list(RECIPES)).items():
+        recipe = RECIPES[name]
+        names = {label.text: label.origin for label in cell.labels
+                 if (label.layer, label.texttype) == t.LAYERS["Metal1.net"]}
+        assert set(names) == set(recipe.nodes) - set(recipe.inputs) - set(recipe.outputs), name
+        metal = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Metal1"]]
+        for text, origin in names.items():
+            assert any(p.contain(origin) for p in metal), (name, text)
+
+
+def test_an_inner_node_without_metal_fails(monkeypatch):
+    bad = dataclasses.replace(RECIPES["lugs_inv_1"], nodes={"Y": "high", "n9": "low"})
+    monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", bad)
+    with pytest.raises(generate.RecipeError, match="lugs_inv_1: node n9 has no Metal1"):
+        generate.build(["lugs_inv_1"])
 
 
 def test_cell_widths_are_whole_sites():

@@ -160,6 +160,35 @@ def test_the_built_tie_passes_with_its_distance(built):
     assert verdicts[0].detail.startswith("HI-LO 1.705 um from n LO")
 
 
+def named_inner(path, name, x, y):
+    """The case with B's pin label turned into an inner node's name at x, y."""
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell(name)
+    labels = cell.shapes(layout.layer(*t.LAYERS["Metal1.text"]))
+    for shape in [shape for shape in labels.each() if shape.text_string == "B"]:
+        labels.erase(shape)
+    cell.shapes(layout.layer(*t.LAYERS["Metal1.net"])).insert(db.Text("B", db.Trans(db.Vector(x, y))))
+    layout.write(path)
+    return path
+
+
+def test_an_inner_node_named_on_metal1_is_found(tmp_path):
+    path = write_case(tmp_path / "case.gds", "case", t.S_MIN, 0)
+    named_inner(path, "case", 2 * SIZE + t.S_MIN - 250, SIZE + 250)
+    verdicts = spacing.check_cell(path, "case", case_nodes())
+    assert len(verdicts) == 1 and verdicts[0].passed, verdicts[0].line()
+    assert verdicts[0].detail.startswith("A-B 1.000 um from n A")
+
+
+def test_an_inner_node_named_off_its_metal_fails(tmp_path):
+    path = write_case(tmp_path / "case.gds", "case", t.S_MIN, 0)
+    named_inner(path, "case", 2 * SIZE + t.S_MIN + 250, SIZE + 250)
+    verdicts = spacing.check_cell(path, "case", case_nodes())
+    assert not verdicts[0].passed
+    assert "node B is not a label on any extracted net" in verdicts[0].detail
+
+
 @pytest.mark.parametrize("name, reason", [
     ("lugs_inv_1",   "one node (Y high), no pair to space"),
     ("lugs_nand2_1", "one node (Y high), no pair to space"),

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, PAD_INNER, PMOS_JOG, PMOS_JOG_LIFT, WIRE,
-                           WIRE_SPACE, metal2_track)
+                           WIRE_SPACE, metal1_track, metal2_track)
 
 # Centre distance of two Metal1 wires at minimum space
 CLEAR = WIRE + WIRE_SPACE
@@ -160,4 +160,36 @@ def fill_2():
                   sizing="no devices, the two rings with field GatPoly in their interior")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}
+# --------------------------------------------------------------
+#  lugs_buf_2
+# --------------------------------------------------------------
+# The first stage drives the inner node n1, and n1 drives two
+# output fingers that share the X column. The A pad sits left of
+# the n1 column and the n1 pad one Metal1 space left of the X
+# column, so each poly bar reaches only its own gates.
+
+def buf2():
+    recipe = Recipe("lugs_buf_2", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
+                    inputs=("A",), outputs=("X",), nodes={"X": "high", "n1": "low"},
+                    logic=[("buf", "X", "A")],
+                    sizing="Wn 0.74 and Wp 1.12 um in every finger, so the output stage equals the kit buf_2's two "
+                           "fingers of the kit inverter's widths and the first stage takes the same, since a row has "
+                           "one width")
+    recipe.nmos = Row(740,  ["n1", "VSS", "X", "VSS"], ["A", "n1", "n1"])
+    recipe.pmos = Row(1120, ["n1", "VDD", "X", "VDD"], ["A", "n1", "n1"])
+    c0, c2 = recipe.column(0), recipe.column(2)
+    a, inner = c0 - CLEAR, c2 - CLEAR
+    recipe.pads = {"A": a, "n1": inner}
+
+    # X lies between Metal2 tracks, so a stub through the channel
+    # carries it to track 4 for its Via1.
+    track = metal2_track(4)
+    recipe.wires = [strap("A", 0, a),
+                    ("n1", [(inner, "npad"), (c0, "npad"), (c0, "ppad"), (inner, "ppad")]),
+                    ("n1", [(c0, "N"), (c0, "P")]),
+                    ("X",  [(c2, "N"), (c2, "P")]),
+                    ("X",  [(c2, JOG_LOW), (track, JOG_LOW), (track, metal1_track(5))])]
+    return recipe
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2(), buf2())}

@@ -114,6 +114,7 @@ def test_pins_are_labelled_on_pin_shapes():
 # --------------------------------------------------------------
 
 def test_inner_nodes_are_named_on_their_metal():
+    found = set()
     for name, cell in generate.build(list(RECIPES)).items():
         recipe = RECIPES[name]
         names = {label.text: label.origin for label in cell.labels
@@ -122,6 +123,8 @@ def test_inner_nodes_are_named_on_their_metal():
         metal = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Metal1"]]
         for text, origin in names.items():
             assert any(p.contain(origin) for p in metal), (name, text)
+        found |= {(name, text) for text in names}
+    assert ("lugs_buf_2", "n1") in found
 
 
 def test_an_inner_node_without_metal_fails(monkeypatch):

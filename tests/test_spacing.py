@@ -160,6 +160,12 @@ def test_the_built_tie_passes_with_its_distance(built):
     assert verdicts[0].detail.startswith("HI-LO 1.705 um from n LO")
 
 
+def test_the_built_buffer_passes_with_its_inner_node(built):
+    verdicts = spacing.check_cell(str(built / "lugs_buf_2.gds"), "lugs_buf_2", RECIPES["lugs_buf_2"].nodes)
+    assert len(verdicts) == 1 and verdicts[0].passed
+    assert verdicts[0].detail.startswith("X-n1 1.816 um from n X")
+
+
 def named_inner(path, name, x, y):
     """The case with B's pin label turned into an inner node's name at x, y."""
     layout = db.Layout()

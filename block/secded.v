@@ -85,8 +85,14 @@ module secded (
 
     // A syndrome past position 21 with odd parity names no bit of
     // the word, so it is reported as uncorrectable.
-    assign single_error = parity && syndrome <= 5'd21;
-    assign double_error = (!parity && syndrome != 5'd0) || (parity && syndrome > 5'd21);
+    wire single, double;
+    assign single = parity && syndrome <= 5'd21;
+    assign double = (!parity && syndrome != 5'd0) || (parity && syndrome > 5'd21);
+
+    // The two flags leave the block through lugs_buf_2, which ABC
+    // never chooses on its own.
+    lugs_buf_2 single_driver (.A(single), .X(single_error));
+    lugs_buf_2 double_driver (.A(double), .X(double_error));
 
     // ----------------------------------------------------------
     //  Code-format word

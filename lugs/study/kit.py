@@ -17,6 +17,7 @@ KIT_CELLS = {
     "lugs_nor2_1":  "sg13g2_nor2_1",
     "lugs_oai21_1": "sg13g2_o21ai_1",
     "lugs_inv_4":   "sg13g2_inv_4",
+    "lugs_buf_2":   "sg13g2_buf_2",
 }
 
 FANOUT = 4

@@ -21,6 +21,7 @@ The cells drawn so far are listed in the following table.
 |--------------|---------------------------|-------|
 | lugs_inv_1   | Y = !A                    | 4     |
 | lugs_inv_4   | Y = !A, four fingers      | 7     |
+| lugs_buf_2   | X = A                     | 6     |
 | lugs_nand2_1 | Y = !(A & B)              | 5     |
 | lugs_aoi21_1 | Y = !((A1 & A2) \| B)     | 6     |
 | lugs_nor2_1  | Y = !(A \| B)             | 5     |

@@ -9,12 +9,17 @@ LUGS hardening study
 1 Design of the study
 =====================
 
-The study measures what a single-event strike takes to upset each central
-cell. It runs on three extracted netlists of each of lugs_inv_1,
-lugs_nand2_1 and lugs_aoi21_1. These are the LUGS cell, its unringed build
-and the kit cell that it is compared with (sg13g2_inv_1, sg13g2_nand2_1 and
-sg13g2_a21oi_1). lugs_tie is studied alone, because the kit has no cell
-with both ties.
+The study measures what a single-event strike takes to upset each logic
+cell. It runs on three extracted netlists of each cell, the LUGS cell, its
+unringed build and the kit cell that it is compared with. The central cells
+are lugs_inv_1, lugs_nand2_1 and lugs_aoi21_1, against sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_a21oi_1, and the specification holds their
+figures to limits. The cells of build order step 5 that are drawn,
+lugs_nor2_1, lugs_oai21_1, lugs_inv_4 and lugs_buf_2, run the same bench
+against sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_inv_4 and sg13g2_buf_2, and
+their figures are printed without limits until the specification has rows
+for them. lugs_tie is studied alone, because the kit has no cell with both
+ties.
 
 The unringed build has the same devices and wiring as the LUGS cell. It
 keeps the contacted rail strips and drops the mid and side strips of both
@@ -49,6 +54,22 @@ The loads are given in the following table.
      - sg13g2_a21oi_1
      - A1
      - 12.06
+   * - lugs_nor2_1
+     - sg13g2_nor2_1
+     - A
+     - 12.16
+   * - lugs_oai21_1
+     - sg13g2_o21ai_1
+     - A1
+     - 13.49
+   * - lugs_inv_4
+     - sg13g2_inv_4
+     - A
+     - 44.88
+   * - lugs_buf_2
+     - sg13g2_buf_2
+     - A
+     - 10.48
    * - lugs_tie
      - none
      - none

@@ -114,7 +114,7 @@ def draw_row(drawing, recipe, row, kind):
         raise RecipeError(f"{name}: {kind} width {row.width} nm is off the {GRID} nm grid")
 
     x0 = recipe.start
-    x1 = recipe.column(len(row.nets) - 1) + t.COLUMN_END
+    x1 = recipe.end(len(row.nets) - 1)
     if x0 < t.DEVICE_EDGE or x1 > drawing.width - t.DEVICE_EDGE:
         raise RecipeError(f"{name}: {kind} diffusion {x0}..{x1} nm leaves the device area "
                           f"{t.DEVICE_EDGE}..{drawing.width - t.DEVICE_EDGE} nm")
@@ -139,6 +139,11 @@ def draw_row(drawing, recipe, row, kind):
                 column_hi = min(hi, row.lift[index])
             else:
                 column_lo = max(lo, row.lift[index])
+        if index in row.cap:
+            if kind == "nmos":
+                column_lo = max(lo, row.cap[index])
+            else:
+                column_hi = min(hi, row.cap[index])
         stack = contact_stack(column_lo, column_hi)
         if (kind == "nmos" and net == "VDD") or (kind == "pmos" and net == "VSS"):
             raise RecipeError(f"{name}: {net} in the {kind} row")
@@ -156,12 +161,15 @@ def draw_row(drawing, recipe, row, kind):
         drawing.wire_box(net, x - t.WIRE // 2, bottom, x + t.WIRE // 2, top)
         ends[x] = stack[-1] + t.CONTACT // 2 if kind == "nmos" else stack[0] + t.CONTACT // 2
 
+    # A pad of the row's own for one finger overrides the net's pad;
+    # fingers that share a pad share its contact.
+    pads = set()
     for index, net in enumerate(row.gates):
-        left = recipe.column(index) + t.GATE_OFFSET
+        left = recipe.gate(index)
         right = left + t.GATE_LENGTH
-        if net not in recipe.pads:
+        if index not in row.pads and net not in recipe.pads:
             raise RecipeError(f"{name}: gate {net} of the {kind} row has no pad")
-        x = recipe.pads[net]
+        x = row.pads.get(index, recipe.pads.get(net))
         pad_left, pad_right = x - t.PAD_POLY // 2, x + t.PAD_POLY // 2
         inner = t.STRIP + nm("Gat.d")
         if pad_left < inner or pad_right > drawing.width - inner:
@@ -171,6 +179,9 @@ def draw_row(drawing, recipe, row, kind):
         else:
             drawing.box("GatPoly", left, pad_poly[0], right, y1 + nm("Gat.c"))
         drawing.box("GatPoly", min(left, pad_left), pad_poly[0], max(right, pad_right), pad_poly[1])
+        if x in pads:
+            continue
+        pads.add(x)
         drawing.box("Cont", x - t.CONTACT // 2, pad[0], x + t.CONTACT // 2, pad[1])
         middle = (pad[0] + pad[1]) // 2
         drawing.wire_box(net, x - t.WIRE // 2, middle - t.WIRE_END, x + t.WIRE // 2, middle + t.WIRE_END)
@@ -238,11 +249,15 @@ def draw(recipe, ringed=True):
             except KeyError as error:
                 raise RecipeError(f"{recipe.name}: wire of {net} starts at no contact column {error}") from None
     check_area(drawing)
+
+    # An inner node of the recipe gets a label without a pin shape,
+    # so that the spacing check can find its net.
     pins = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
-    for net in sorted(pins):
+    inner = set(recipe.nodes) - pins
+    for net in sorted(pins | inner):
         boxes = [box for name, box in drawing.metal if name == net]
         if not boxes:
-            raise RecipeError(f"{recipe.name}: pin {net} has no Metal1")
+            raise RecipeError(f"{recipe.name}: {'node' if net in inner else 'pin'} {net} has no Metal1")
         x0, y0, x1, y1 = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
         drawing.labels.append((net, ((x0 + x1) // 2, (y0 + y1) // 2)))
     return drawing

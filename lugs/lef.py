@@ -16,6 +16,7 @@ import klayout.db as db
 # before main runs; report a bad entry as the writer's own error.
 try:
     from lugs import template as t
+    from lugs.recipes import RECIPES
 except ValueError as error:
     if __name__ != "__main__" or type(error).__module__ != "lugs.rules":
         raise
@@ -199,6 +200,13 @@ def read_pins(layout, cell, name):
     texts = labels(layout, cell, "Metal1.text")
     if not texts:
         raise LefError(f"{name}: no pin label on {METAL_LAYER}.text {t.LAYERS['Metal1.text']}")
+
+    # A label off the pin shapes that names an inner node of the
+    # cell's recipe is there for the spacing check; the abstract
+    # leaves it out.
+    inner = set(RECIPES[name].nodes) if name in RECIPES else set()
+    texts = [(text, point) for text, point in texts
+             if text not in inner or any(shape.inside(point) for shape in shapes)]
     owners = assign_labels(name, shapes, texts)
 
     nets = {}

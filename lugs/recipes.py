@@ -4,11 +4,18 @@
 
 from dataclasses import dataclass, field
 
-from lugs.template import (COLUMN_END, COLUMN_PITCH, JOG_LOW, PAD_INNER, PMOS_JOG, PMOS_JOG_LIFT, WIRE,
-                           WIRE_SPACE, metal2_track)
+from lugs.rules import GRID_UM, nm
+from lugs.template import (COLUMN_END, COLUMN_PITCH, GATE_LENGTH, GATE_OFFSET, JOG_HIGH, JOG_LOW, NMOS_JOG,
+                           NMOS_JOG_LIFT, PAD_INNER, PAD_POLY, PMOS_CAP, PMOS_JOG, PMOS_JOG_LIFT, PMOS_LANE,
+                           WIRE, WIRE_SPACE, metal2_track)
+
+GRID = round(GRID_UM * 1000)
 
 # Centre distance of two Metal1 wires at minimum space
 CLEAR = WIRE + WIRE_SPACE
+
+# Centre distance of two gate pads at minimum poly space
+PAD_PITCH = PAD_POLY + nm("Gat.b")
 
 
 @dataclass
@@ -18,6 +25,8 @@ class Row:
     gates: list
     bare:  tuple = ()
     lift:  dict = field(default_factory=dict)
+    cap:   dict = field(default_factory=dict)
+    pads:  dict = field(default_factory=dict)
 
 
 @dataclass
@@ -36,9 +45,24 @@ class Recipe:
     solid:      bool = False
     field_poly: bool = False
     sizing:     str = ""
+    space:      dict = field(default_factory=dict)
 
+    # A column listed in space holds that much more diffusion between
+    # its two gates, and the columns right of it move over by as much.
     def column(self, index):
-        return self.start + COLUMN_END + index * COLUMN_PITCH
+        before = sum(extra for column, extra in self.space.items() if column < index)
+        return self.start + COLUMN_END + index * COLUMN_PITCH + before + self.front(index)
+
+    def front(self, index):
+        return self.space.get(index, 0) // (2 * GRID) * GRID
+
+    def gate(self, index):
+        """Left edge of the gate right of column index."""
+        return self.column(index) + self.space.get(index, 0) - self.front(index) + GATE_OFFSET
+
+    def end(self, index):
+        """Right edge of the diffusion when column index is the last."""
+        return self.column(index) + self.space.get(index, 0) - self.front(index) + COLUMN_END
 
 
 def column_on_track(index, track):
@@ -160,4 +184,65 @@ def fill_2():
                   sizing="no devices, the two rings with field GatPoly in their interior")
 
 
-RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2())}
+# --------------------------------------------------------------
+#  lugs_mux2_1
+# --------------------------------------------------------------
+# The select inverter drives Sb from the left end, and the output
+# inverter reads nx at the right end. Gates 1 and 4 take Sb in one
+# row and S in the other, so S and Sb each cross the nx column:
+# two Metal1 lanes run over the PMOS row, above the nx column that
+# is capped at two contacts, S inside and Sb outside.
+#
+# The lower A0 strap, nx, A1 and the S riser stand on Metal2
+# tracks 4 to 7, and the two stretched bare columns make room for
+# them and for the ends of the two lanes.
+
+def mux2():
+    nx, x = metal2_track(5), metal2_track(10)
+    first = nx - COLUMN_PITCH - 4 * CLEAR
+    recipe = Recipe("lugs_mux2_1", sites=12, start=first - COLUMN_END,
+                    space={2: 4 * CLEAR - 2 * COLUMN_PITCH, 4: x - nx - 3 * COLUMN_PITCH},
+                    inputs=("A0", "A1", "S"), outputs=("X",), nodes={"X": "high", "nx": "low"},
+                    logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
+                           ("or", "X", "pick0", "pick1")],
+                    sizing="Wn 0.74 and Wp 1.12 um on every finger; the output inverter equals the kit mux2's, "
+                           "and the template row has one finger width")
+    c0, c1, c3, c6 = (recipe.column(index) for index in (0, 1, 3, 6))
+
+    # Left end: S pad of the NMOS inverter, Sb pad beside it, and
+    # the lane ends one clear step apart right of the VDD column.
+    s_nmos = c0 + CLEAR
+    sb_nmos = s_nmos + PAD_PITCH
+    sb_left = c1 + CLEAR
+    s_left = sb_left + CLEAR
+    a0_nmos, a0_pmos = metal2_track(4), s_left + CLEAR
+
+    # Right: the S riser and the Sb pad, then the nx pads one pad
+    # step past gate 4.
+    a1, s = metal2_track(6), metal2_track(7)
+    sb_right = s + CLEAR
+    nx_pads = recipe.gate(4) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
+    outer = PMOS_LANE + CLEAR
+
+    recipe.nmos = Row(740,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "A1", "S", "nx"],
+                      bare=("n1", "n3"), lift={1: NMOS_JOG_LIFT, 5: NMOS_JOG_LIFT},
+                      pads={0: s_nmos, 1: sb_nmos, 2: a0_nmos, 3: a1, 4: s, 5: nx_pads})
+    recipe.pmos = Row(1120, ["Sb", "VDD", "p4", "nx", "p5", "VDD", "X"], ["S", "S", "A0", "A1", "Sb", "nx"],
+                      bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
+                      pads={0: sb_left, 1: sb_left, 2: a0_pmos, 3: a1, 4: sb_right, 5: nx_pads})
+    recipe.wires = [("Sb", [(c0, "N"), (c0, "P")]),
+                    ("Sb", [(c0, NMOS_JOG), (sb_nmos, NMOS_JOG), (sb_nmos, "npad")]),
+                    ("Sb", [(c0, PMOS_JOG), (sb_left, PMOS_JOG), (sb_left, outer), (sb_right, outer),
+                            (sb_right, "ppad")]),
+                    ("S",  [(s_nmos, "npad"), (s_nmos, JOG_HIGH), (s_left, JOG_HIGH), (s_left, PMOS_LANE),
+                            (s, PMOS_LANE), (s, "npad")]),
+                    ("S",  [(sb_left, "ppad"), (s_left, "ppad")]),
+                    ("A0", [(a0_nmos, "npad"), (a0_nmos, JOG_LOW), (a0_pmos, JOG_LOW), (a0_pmos, "ppad")]),
+                    strap("A1", 6),
+                    ("nx", [(c3, "N"), (c3, "P")]),
+                    ("nx", [(c3, NMOS_JOG), (nx_pads, NMOS_JOG), (nx_pads, "npad"), (nx_pads, "ppad")]),
+                    ("X",  [(c6, "N"), (c6, "P")])]
+    return recipe
+
+
+RECIPES = {recipe.name: recipe for recipe in (inverter(), nand2(), aoi21(), tie(), fill(), fill_2(), mux2())}

@@ -116,6 +116,16 @@ PMOS_CONTACT_BOTTOM = PMOS_PAD[1] + nm("M1.c1") + WIRE_SPACE + nm("M1.c1")
 PMOS_JOG            = PMOS_PAD_MID + WIRE_END + WIRE_SPACE + WIRE // 2
 PMOS_JOG_LIFT       = PMOS_JOG + WIRE // 2 + WIRE_SPACE + nm("M1.c1")
 
+# The NMOS jog mirrors the PMOS one: one Metal1 space below the
+# strap ends, over columns whose contacts stop one space below it.
+NMOS_JOG            = NMOS_PAD_MID - WIRE_END - WIRE_SPACE - WIRE // 2
+NMOS_JOG_LIFT       = NMOS_JOG - WIRE // 2 - WIRE_SPACE - nm("M1.c1")
+
+# A PMOS column capped at two contacts above its pad band leaves
+# room for Metal1 lanes over it, below the VDD rail.
+PMOS_CAP            = PMOS_CONTACT_BOTTOM + 2 * CONTACT + CONTACT_SPACE
+PMOS_LANE           = PMOS_CAP + nm("M1.c1") + WIRE_SPACE + WIRE // 2
+
 # --------------------------------------------------------------
 #  Bands across the width
 # --------------------------------------------------------------
@@ -138,8 +148,9 @@ GATE_OFFSET    = CONTACT // 2 + nm("Cnt.f")
 # the side strip.
 PAD_INNER      = STRIP + nm("Gat.d") + PAD_POLY // 2
 
-# Channel track free for Metal1 jogs between the pad bands.
+# Channel tracks free for Metal1 jogs between the pad bands.
 JOG_LOW        = metal1_track(4)
+JOG_HIGH       = metal1_track(5)
 
 # --------------------------------------------------------------
 #  Field poly of an empty ring

@@ -80,6 +80,8 @@ def test_a_rule_entry_with_a_missing_field_fails_and_writes_nothing(tmp_path):
      "too narrow"),
     (lambda r: dataclasses.replace(r, wires=[wire for wire in r.wires if wire[0] != "A"]),
      "Metal1 of A at (640, 1350) nm covers 41600 nm2, under M1.d"),
+    (lambda r: dataclasses.replace(r, nodes={"Y": "high", "Q": "low"}),
+     "node Q has no Metal1"),
 ])
 def test_a_recipe_that_does_not_fit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys, change, message):
     monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", change(RECIPES["lugs_inv_1"]))
@@ -101,10 +103,16 @@ def test_pins_are_labelled_on_pin_shapes():
     for name, cell in generate.build(list(RECIPES)).items():
         labels = {label.text for label in cell.labels if (label.layer, label.texttype) == t.LAYERS["Metal1.text"]}
         recipe = RECIPES[name]
-        assert labels == set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
+        pin_names = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
+        assert labels == pin_names | set(recipe.nodes)
         pins = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Metal1.pin"]]
+        metal = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["Metal1"]]
         for label in cell.labels:
-            assert any(p.contain(label.origin) for p in pins), (name, label.text)
+            if label.text in pin_names:
+                assert any(p.contain(label.origin) for p in pins), (name, label.text)
+            else:
+                assert not any(p.contain(label.origin) for p in pins), (name, label.text)
+                assert any(p.contain(label.origin) for p in metal), (name, label.text)
 
 
 def test_cell_widths_are_whole_sites():
@@ -112,6 +120,70 @@ def test_cell_widths_are_whole_sites():
         (x0, y0), (x1, y1) = [p for p in cell.polygons if (p.layer, p.datatype) == t.LAYERS["prBoundary"]][0].bounding_box()
         assert round((x1 - x0) * 1000) == RECIPES[name].sites * t.SITE_WIDTH
         assert round((y1 - y0) * 1000) == t.HEIGHT
+
+
+# --------------------------------------------------------------
+#  Finger rows
+# --------------------------------------------------------------
+
+def boxes(cell, layer):
+    return sorted(tuple(round(value * 1000) for corner in polygon.bounding_box() for value in corner)
+                  for polygon in cell.polygons if (polygon.layer, polygon.datatype) == t.LAYERS[layer])
+
+
+def test_a_stretched_column_moves_what_lies_right_of_it():
+    plain = RECIPES["lugs_nand2_1"]
+    stretched = dataclasses.replace(plain, space={1: 250})
+    front = 250 // (2 * generate.GRID) * generate.GRID
+    assert [stretched.column(index) for index in range(3)] == [plain.column(0), plain.column(1) + front,
+                                                                 plain.column(2) + 250]
+    assert [stretched.gate(index) for index in range(2)] == [plain.gate(0), plain.gate(1) + 250]
+    assert stretched.end(2) == plain.end(2) + 250
+    assert plain.gate(1) == plain.column(1) + t.GATE_OFFSET and plain.end(2) == plain.column(2) + t.COLUMN_END
+
+
+def test_every_gate_stands_where_its_recipe_puts_it():
+    for name, cell in generate.build(list(RECIPES)).items():
+        recipe = RECIPES[name]
+        if not generate.has_devices(recipe):
+            continue
+        channels = layer_region(cell, "GatPoly") & layer_region(cell, "Activ")
+        gates = sorted((polygon.bbox().left, polygon.bbox().bottom) for polygon in channels.each())
+        rows = ((recipe.nmos, t.NMOS_BOTTOM), (recipe.pmos, t.PMOS_BOTTOM))
+        assert gates == sorted((recipe.gate(index), bottom) for row, bottom in rows
+                               for index in range(len(row.gates))), name
+
+
+def test_a_finger_pad_stands_where_its_row_puts_it():
+    recipe = RECIPES["lugs_mux2_1"]
+    cell = generate.build(["lugs_mux2_1"])["lugs_mux2_1"]
+    contacts = boxes(cell, "Cont")
+    for row, pad in ((recipe.nmos, t.NMOS_PAD), (recipe.pmos, t.PMOS_PAD)):
+        assert row.pads and set(row.pads) == set(range(len(row.gates)))
+        found = [(x0 + x1) // 2 for x0, y0, x1, y1 in contacts if (y0, y1) == pad]
+        assert found == sorted(set(row.pads.values()))
+
+
+def test_a_finger_pad_overrides_the_net_pad(monkeypatch):
+    plain = RECIPES["lugs_inv_1"]
+    moved = plain.pads["A"] + 2 * t.CONTACT
+    changed = dataclasses.replace(plain, nmos=dataclasses.replace(plain.nmos, pads={0: moved}),
+                                  wires=[wire for wire in plain.wires if wire[0] != "A"]
+                                  + [("A", [(moved, "npad"), (plain.pads["A"], "npad"), (plain.pads["A"], "ppad")])])
+    monkeypatch.setitem(recipes.RECIPES, "lugs_inv_1", changed)
+    contacts = boxes(generate.build(["lugs_inv_1"])["lugs_inv_1"], "Cont")
+    assert [(x0 + x1) // 2 for x0, y0, x1, y1 in contacts if (y0, y1) == t.NMOS_PAD] == [moved]
+    assert [(x0 + x1) // 2 for x0, y0, x1, y1 in contacts if (y0, y1) == t.PMOS_PAD] == [plain.pads["A"]]
+
+
+def test_a_capped_column_keeps_two_contacts_under_its_cap():
+    recipe = RECIPES["lugs_mux2_1"]
+    cell = generate.build(["lugs_mux2_1"])["lugs_mux2_1"]
+    for index, cap in recipe.pmos.cap.items():
+        x = recipe.column(index)
+        stack = [(y0, y1) for x0, y0, x1, y1 in boxes(cell, "Cont")
+                 if (x0 + x1) // 2 == x and t.PMOS_PAD[1] < y0 and y1 < t.VDD_STRIP]
+        assert len(stack) == 2 and stack[0][0] == t.PMOS_CONTACT_BOTTOM and stack[-1][1] <= cap
 
 
 # --------------------------------------------------------------
@@ -166,6 +238,8 @@ def read_pins(path, name):
     for text in db.Texts(shapes("Metal1.text")).each():
         point = db.Point(text.x, text.y)
         pieces = [piece for piece in pins.each() if piece.inside(point)]
+        if not pieces:
+            continue
         nets.setdefault(text.string, db.Region()).insert(pieces)
     return {net: (region.merged(), metal.not_interacting(region)) for net, region in nets.items()}
 

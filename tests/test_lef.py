@@ -144,6 +144,22 @@ def test_all_metal_in_pins_writes_no_obs(tmp_path, capsys):
     assert list(pins(text)) == ["VDD", "VSS"]
 
 
+# The spacing check finds an inner node by its label, which sits on
+# bare Metal1 and names a node of the cell's recipe.
+@pytest.mark.parametrize("name, written", [("lugs_mux2_1", True), ("lugs_inv_1", False)])
+def test_an_inner_node_label_stays_out_of_the_abstract(tmp_path, capsys, name, written):
+    assert "nx" in RECIPES["lugs_mux2_1"].nodes and "nx" not in RECIPES["lugs_inv_1"].nodes
+    cell = probe(name)
+    label(cell, "nx", (380, 3000))
+    save(cell, tmp_path / "gds")
+    status, error = run(tmp_path / "gds", tmp_path / "lef", [name], capsys)
+    if written:
+        assert status == 0, error
+        assert list(pins((tmp_path / "lef" / f"{name}.lef").read_text())) == ["A", "B", "Y", "VDD", "VSS"]
+    else:
+        assert status == 2 and "label nx at (0.380, 3.000) lies on no pin shape" in error
+
+
 # --------------------------------------------------------------
 #  Faults
 # --------------------------------------------------------------

@@ -7,7 +7,8 @@ CELLS   ?=
 WORKERS ?= 2
 CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
-UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1 lugs_nor2_1 lugs_oai21_1 lugs_inv_4 lugs_buf_2
+UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1 lugs_nor2_1 lugs_oai21_1 lugs_inv_4 lugs_buf_2 \
+            lugs_mux2_1
 
 .PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed gatesim vectors probes signoff hardening well sizing test clean
 

@@ -18,6 +18,7 @@ KIT_CELLS = {
     "lugs_oai21_1": "sg13g2_o21ai_1",
     "lugs_inv_4":   "sg13g2_inv_4",
     "lugs_buf_2":   "sg13g2_buf_2",
+    "lugs_mux2_1":  "sg13g2_mux2_1",
 }
 
 FANOUT = 4

@@ -45,6 +45,7 @@ CELLS = [
     StudyCell("lugs_oai21_1", "sg13g2_o21ai_1", ("A1", "A2", "B1")),
     StudyCell("lugs_inv_4",   "sg13g2_inv_4",   ("A",)),
     StudyCell("lugs_buf_2",   "sg13g2_buf_2",   ("A",)),
+    StudyCell("lugs_mux2_1",  "sg13g2_mux2_1",  ("A0", "A1", "S")),
     StudyCell("lugs_tie",     pair=("HI", "LO"), unringed=False),
 ]
 

@@ -77,9 +77,13 @@ module secded (
             assign syndrome[b] = ^(received[21:1] & check_mask(b));
         end
 
+        // Each corrected bit is chosen by lugs_mux2_1 between the
+        // received bit and its complement, because ABC never chooses
+        // the multiplexer on its own.
         for (j = 0; j < 16; j = j + 1) begin : corrected_bits
-            assign corrected[j] = received[position(j)]
-                                ^ (parity && syndrome == position(j));
+            wire flip = parity && syndrome == position(j);
+            lugs_mux2_1 chooser (.A0(received[position(j)]), .A1(!received[position(j)]),
+                                 .S(flip), .X(corrected[j]));
         end
     endgenerate
 

@@ -35,9 +35,10 @@ drives the output port (`buffer.v`), because the library has no buffer yet
 and the router needs a cell on every net.
 
 ABC chooses lugs_inv_1, lugs_nand2_1, lugs_aoi21_1, lugs_nor2_1 and
-lugs_oai21_1 on its own. lugs_buf_2 is instantiated in the RTL on the two
-flag outputs, `single_error` and `double_error`, because ABC never chooses
-it. The flow's cell-usage check
+lugs_oai21_1 on its own. Two cells that ABC never chooses are instantiated
+in the RTL. lugs_buf_2 drives the two flag outputs, `single_error` and
+`double_error`, and lugs_mux2_1 chooses each bit of `corrected` between the
+received bit and its complement. The flow's cell-usage check
 (`python3 -m lugs.usage`) fails the build if a logic cell is ever missing
 from the mapped netlist, and such a cell is then instantiated here.
 lugs_fill_2 and lugs_fill are placed in every free site after placement.

@@ -80,8 +80,8 @@ Liberty and then synthesises, places and routes the SEC-DED block of block/,
 whose README gives the flow. `make gatesim` runs the mapped block in Icarus
 on the Verilog models and in ngspice on the extracted cells and compares
 every sampled output. `make probes` runs the rule probes.
-`make unringed` draws lugs_inv_1, lugs_nand2_1 and lugs_aoi21_1 without
-their mid and side tap strips into build/unringed/gds and extracts them into
+`make unringed` draws every logic cell that has a kit counterpart without
+its mid and side tap strips into build/unringed/gds and extracts them into
 build/unringed/extracted, leaving the ringed views in build/gds and
 build/extracted as they are. CI judges them in drc and lvs against the same
 CDL with `signoff run signoff/lugs.toml -D central_gds=build/unringed/gds

@@ -188,3 +188,57 @@ inside the signoff step, one ngspice run a core.
      - within, of which the faults check takes 110 s
 
 The whole run took about 8.5 minutes.
+
+6 Eleven cells (issue 12)
+=========================
+
+The figures below are those that ``.ci/run`` printed on a clean clone of
+main at commit 3533dca, on this machine's 8 cores, with the eleven drawn
+cells of release 1 but lugs_dfrbp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - step
+     - planned
+     - measured
+     - status
+   * - install (apt, pip)
+     - 3 min
+     - 2 s
+     - within, the packages were already present
+   * - generate, own geometry checks, LEF (``make cells``)
+     - 1 min
+     - 2 s
+     - within
+   * - unringed builds with their drc and lvs run
+     - none of its own
+     - 9 s
+     - taken from the margin
+   * - characterisation of the combinational cells, 2 corners
+     - 8 min
+     - 32 s
+     - within, 16 s at each corner
+   * - block synthesis, place and route (``make routed``)
+     - 6 min
+     - 6 s
+     - within
+   * - block Icarus against ngspice
+     - 3 min
+     - 67 s
+     - within
+   * - unit tests with the rule probes, the cell DRC and the density arrays
+     - 1 min and 2 min
+     - 230 s
+     - over both lines together
+   * - critical-charge, energy and well-lift benches, 2 corners, 3 builds
+     - 6 min
+     - 118 s
+     - within, the spec check of the signoff step, now with eight cells
+   * - signoff run with the routed block and seven fault entries
+     - 5 min and 6 min
+     - 230 s
+     - within, of which the faults check takes 112 s
+
+The whole run took about 10 minutes.

@@ -17,9 +17,8 @@ sg13g2_nand2_1 and sg13g2_a21oi_1, and the specification holds their
 figures to limits. The cells of build order step 5 that are drawn,
 lugs_nor2_1, lugs_oai21_1, lugs_inv_4, lugs_buf_2 and lugs_mux2_1, run the
 same bench against sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_inv_4,
-sg13g2_buf_2 and sg13g2_mux2_1, and
-their figures are printed without limits until the specification has rows
-for them. lugs_tie is studied alone, because the kit has no cell with both
+sg13g2_buf_2 and sg13g2_mux2_1, and their figures are printed without
+limits until the specification has rows for them. lugs_tie is studied alone, because the kit has no cell with both
 ties.
 
 The unringed build has the same devices and wiring as the LUGS cell. It

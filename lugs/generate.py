@@ -252,13 +252,13 @@ def draw(recipe, ringed=True):
                 raise RecipeError(f"{recipe.name}: wire of {net} starts at no contact column {error}") from None
     check_area(drawing)
 
-    # An inner node of the recipe gets a label without a pin shape,
-    # so that the spacing check can find its net.
+    # Pin labels
     pins = set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"}
     for net in sorted(pins):
         drawing.labels.append((net, label_point(drawing, net, "pin")))
 
-    # Inner nodes of the spacing check
+    # An inner node gets a name on Metal1 drawing, off the pin shapes,
+    # so that the spacing check can find its net.
     for net in sorted(set(recipe.nodes) - pins):
         drawing.names.append((net, label_point(drawing, net, "node")))
     return drawing

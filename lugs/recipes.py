@@ -1,5 +1,5 @@
 # ==============================================================
-#  recipes.py  Cell recipes of the LUGS central cells
+#  recipes.py  Cell recipes of the LUGS cells
 # ==============================================================
 
 from dataclasses import dataclass, field

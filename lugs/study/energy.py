@@ -11,7 +11,6 @@ from dataclasses import dataclass, field
 from lugs.char.bench import SLEW_SHARE
 from lugs.char.corners import LEAKAGE_OPTIONS
 from lugs.study import strike
-from lugs.study.netlist import RAILS
 
 # --------------------------------------------------------------
 #  Input edges

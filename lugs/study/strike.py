@@ -29,7 +29,6 @@ STOP       = DELAY + 12 * FALL
 STEP       = 1e-12
 LARGEST    = 2e-12
 
-SENSES     = {"n": "pulls down a node at 1", "p": "pulls up a node at 0"}
 
 
 class StrikeError(RuntimeError):

@@ -30,7 +30,6 @@ STEP       = 1e-12
 LARGEST    = 2e-12
 
 
-
 class StrikeError(RuntimeError):
     pass
 

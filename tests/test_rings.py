@@ -17,15 +17,6 @@ from lugs.recipes import RECIPES
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = subprocess.run([sys.executable, "-m", "lugs.generate", "--out", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return folder
-
-
 def cut(source, name, layer, box, target):
     """Copies a built cell with one box removed from one layer."""
     layout = db.Layout()

@@ -2,9 +2,6 @@
 #  test_spacing.py  Opposite-sense node spacing at and past S_MIN
 # ==============================================================
 
-import os
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -14,19 +11,9 @@ from lugs import template as t
 from lugs.recipes import RECIPES, Recipe
 from lugs.rings import NOT_CHECKED
 
-ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GRID  = 5
 DBU   = 0.001
 SIZE  = 500
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = subprocess.run([sys.executable, "-m", "lugs.generate", "--out", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return folder
 
 
 def box(x, y, size=SIZE):

@@ -2,10 +2,7 @@
 #  test_study_spacing.py  Node spacing of the hardening study
 # ==============================================================
 
-import os
 import shutil
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -14,19 +11,9 @@ from lugs import template as t
 from lugs.recipes import RECIPES
 from lugs.rings import CheckError
 from lugs.study import spacing
+from tests.layouts import nmos_case
 
-ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DBU   = 0.001
 STRIP = 300
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = subprocess.run([sys.executable, "-m", "lugs.generate", "--out", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return folder
 
 
 def study(name):
@@ -56,27 +43,7 @@ def drop_text(text):
 # it, and ptap pieces to the right of Y's drain and below it.
 
 def write_case(path, ptaps):
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = layout.create_cell("case")
-
-    def put(layer, box):
-        cell.shapes(layout.layer(*t.LAYERS[layer])).insert(db.Box(*box))
-
-    put("Activ", (0, 0, 1000, 500))
-    put("GatPoly", (435, -180, 565, 700))
-    put("GatPoly", (400, 700, 600, 900))
-    for net, (x, y) in (("VSS", (180, 250)), ("Y", (820, 250)), ("A", (500, 800))):
-        put("Cont", (x - 80, y - 80, x + 80, y + 80))
-        put("Metal1", (x - 120, y - 120, x + 120, y + 120))
-        cell.shapes(layout.layer(*t.LAYERS["Metal1.text"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
-    put("Activ", (0, 3000, 1000, 3300))
-    put("NWell", (-300, 2700, 1300, 3600))
-    for box in ptaps:
-        put("Activ", box)
-        put("pSD", (box[0] - 30, box[1] - 30, box[2] + 30, box[3] + 30))
-    layout.write(str(path))
-    return str(path)
+    return nmos_case(path, ptaps, ntap=True)
 
 
 def right_of_drain(gap):

@@ -10,11 +10,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from lugs import template as t
 from lugs.study import netlist, search, strike, well
+from tests.layouts import nmos_case
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DBU   = 0.001
 SHEET = well.NOMINAL.pwell_sheet
 
 
@@ -30,28 +29,8 @@ RIGHT = ((1700, -1000, 1860, 2000), (1700, 1420, 1860, 1580))
 
 
 def write_case(path, taps, implant=True):
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = layout.create_cell("case")
-
-    def put(layer, box):
-        cell.shapes(layout.layer(*t.LAYERS[layer])).insert(db.Box(*box))
-
-    put("Activ", (0, 0, 1000, 500))
-    put("GatPoly", (435, -180, 565, 700))
-    put("GatPoly", (400, 700, 600, 900))
-    for net, (x, y) in (("VSS", (180, 250)), ("Y", (820, 250)), ("A", (500, 800))):
-        put("Cont", (x - 80, y - 80, x + 80, y + 80))
-        put("Metal1", (x - 120, y - 120, x + 120, y + 120))
-        cell.shapes(layout.layer(*t.LAYERS["Metal1.text"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
-    for strip, contact in taps:
-        put("Activ", strip)
-        if contact:
-            put("Cont", contact)
-        if implant:
-            put("pSD", (strip[0] - 30, strip[1] - 30, strip[2] + 30, strip[3] + 30))
-    layout.write(str(path))
-    return str(path)
+    """The hand-drawn NMOS with ptap strips, each (strip, contact or None)."""
+    return nmos_case(path, [strip for strip, _ in taps], [contact for _, contact in taps if contact], implant)
 
 
 def only_body(path):

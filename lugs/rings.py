@@ -187,7 +187,9 @@ def locate_gap(ring, device, dbu):
 # opening, so the box inside that ring's strips stands in for the
 # devices. A fill cell has two such rings and the antenna diode
 # one. A solid cell has no interior and is held to one piece of
-# tap per band only.
+# tap per band only. The ring check judges only the part of the box
+# that the ring's tap leaves uncovered, so that a stub of tap on a
+# strip's inner side keeps a closed ring closed.
 
 def is_solid(name):
     return name in RECIPES and RECIPES[name].solid
@@ -263,8 +265,12 @@ def check_ring(ring, devices, interiors, kind, device_kind, bands, loops, dbu):
 
     holes = ring.holes()
     open_devices = devices.not_inside(holes)
-    open_interiors = interiors.not_inside(holes)
     report_open(problems, ring, open_devices, kind, f"{device_kind} Activ", dbu)
+
+    # tap over a whole interior shows no loop, so a filled ring fails
+    for interior in interiors.inside(ring).each():
+        problems.append(f"{kind} fills the interior {box_text(interior.bbox(), dbu)}, no loop around it")
+    open_interiors = (interiors - ring).not_inside(holes)
     report_open(problems, ring, open_interiors, kind, "the interior", dbu)
 
     if not loops:

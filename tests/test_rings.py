@@ -86,8 +86,8 @@ def test_a_device_less_cell_unknown_to_the_recipes_is_held_to_a_loop(built, tmp_
     layout.rename_cell(layout.cell("lugs_fill").cell_index(), "case")
     layout.write(str(path))
     verdict = rings.check_cell(str(path), "case")
-    assert not verdict.passed
-    assert "ptap leaves the interior" in verdict.detail and "ntap leaves the interior" in verdict.detail
+    assert not verdict.passed and verdict.result == rings.RING_OPEN
+    assert "ptap fills the interior" in verdict.detail and "ntap fills the interior" in verdict.detail
 
 
 def check_rows(folder, tmp_path, names=tuple(RECIPES)):
@@ -203,8 +203,8 @@ import build_cuts  # noqa: E402
 @pytest.fixture(scope="module")
 def fill_2_cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("fill_2_cases")
-    cuts = build_cuts.build(os.path.join(CASES, "fill_2_cuts.txt"), "lugs_fill_2", str(folder / "cuts"))
-    harmless = build_cuts.build(os.path.join(CASES, "fill_2_harmless.txt"), "lugs_fill_2", str(folder / "harmless"))
+    cuts = build_cuts.build(os.path.join(CASES, "fill_2_cuts.txt"), str(folder / "cuts"))
+    harmless = build_cuts.build(os.path.join(CASES, "fill_2_harmless.txt"), str(folder / "harmless"))
     return cuts, harmless
 
 
@@ -212,20 +212,25 @@ def table_rows(name):
     return build_cuts.read_cases(os.path.join(CASES, name))
 
 
-@pytest.mark.parametrize("case, edit, layer, strip, box", table_rows("fill_2_cuts.txt"),
+def table_cases(name):
+    """Case ids of a table, each with the cell it edits."""
+    return list(dict.fromkeys((row[0], row[1]) for row in table_rows(name)))
+
+
+@pytest.mark.parametrize("case, cell, edit, layer, strip, box", table_rows("fill_2_cuts.txt"),
                          ids=[row[0] for row in table_rows("fill_2_cuts.txt")])
-def test_a_damaged_ring_fill_fails_with_ring_open(fill_2_cases, case, edit, layer, strip, box):
-    verdict = rings.check_cell(fill_2_cases[0][case], "lugs_fill_2")
+def test_a_damaged_ring_fill_fails_with_ring_open(fill_2_cases, case, cell, edit, layer, strip, box):
+    verdict = rings.check_cell(fill_2_cases[0][case], cell)
     assert not verdict.passed and verdict.result == rings.RING_OPEN, verdict.line()
     kind = strip.split("_")[-1]
     assert f"{kind} leaves the interior" in verdict.detail
     assert verdict.detail.count("missing ring part") == 1
 
 
-@pytest.mark.parametrize("case, edit, layer, strip, box", table_rows("fill_2_harmless.txt"),
+@pytest.mark.parametrize("case, cell, edit, layer, strip, box", table_rows("fill_2_harmless.txt"),
                          ids=[row[0] for row in table_rows("fill_2_harmless.txt")])
-def test_an_edit_that_keeps_the_rings_passes(fill_2_cases, case, edit, layer, strip, box):
-    verdict = rings.check_cell(fill_2_cases[1][case], "lugs_fill_2")
+def test_an_edit_that_keeps_the_rings_passes(fill_2_cases, case, cell, edit, layer, strip, box):
+    verdict = rings.check_cell(fill_2_cases[1][case], cell)
     assert verdict.passed, verdict.line()
 
 
@@ -237,13 +242,6 @@ def test_the_command_fails_on_a_damaged_ring_fill(built, fill_2_cases, tmp_path)
     assert result.returncode == 1
     failed = [line.split()[:3] for line in result.stdout.splitlines() if rings.RING_OPEN in line]
     assert failed == [["ring", "lugs_fill_2", "RING"], ["ring", "rows", "RING"]]
-
-
-def test_a_garbled_case_row_is_refused(tmp_path):
-    table = tmp_path / "cases.txt"
-    table.write_text("m99 cut Activ bottom_ptap 0.4 -0.15 0.45\n")
-    with pytest.raises(ValueError, match="cannot read"):
-        build_cuts.read_cases(str(table))
 
 
 def copy_with_cut(built, tmp_path, name, layer, box):
@@ -306,6 +304,161 @@ def test_a_cut_side_strip_of_fill_2_fails_at_the_row_ends(built, tmp_path, layer
 def test_a_notch_in_the_solid_fill_at_the_row_ends_keeps_the_rows_closed(built, tmp_path):
     folder = copy_with_cut(built, tmp_path, "lugs_fill", "Activ", (0, 600, 150, 1100))
     assert check_rows(folder, tmp_path).passed
+
+
+# --------------------------------------------------------------
+#  Stubs of tap inside a ring (draw of 80, seed 20261223)
+# --------------------------------------------------------------
+# A stub on a strip's inner side reaches into the interior box of a
+# device-less ring and leaves the ring closed. The check judges the
+# part of the box that the tap leaves uncovered.
+
+@pytest.fixture(scope="module")
+def stub_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stub_cases")
+    harmless = build_cuts.build(os.path.join(CASES, "stub_harmless.txt"), str(folder / "harmless"))
+    cuts = build_cuts.build(os.path.join(CASES, "stub_cuts.txt"), str(folder / "cuts"))
+    return {**harmless, **cuts}
+
+
+@pytest.mark.parametrize("case, cell", table_cases("stub_harmless.txt"),
+                         ids=[case for case, _ in table_cases("stub_harmless.txt")])
+def test_a_stub_that_keeps_the_ring_closed_passes(stub_cases, case, cell):
+    verdict = rings.check_cell(stub_cases[case], cell)
+    assert verdict.passed, verdict.line()
+
+
+@pytest.mark.parametrize("case, cell", table_cases("stub_cuts.txt"),
+                         ids=[case for case, _ in table_cases("stub_cuts.txt")])
+def test_a_stub_in_an_open_or_filled_ring_fails_with_ring_open(stub_cases, case, cell):
+    verdict = rings.check_cell(stub_cases[case], cell)
+    assert not verdict.passed and verdict.result == rings.RING_OPEN, verdict.line()
+    assert "ntap" in verdict.detail and "ptap" not in verdict.detail, verdict.line()
+
+
+def test_the_review_stub_leaves_the_ring_fill_enclosing_its_interior(fill_2_cases):
+    verdict = rings.check_cell(fill_2_cases[1]["h08"], "lugs_fill_2")
+    assert verdict.detail == "ptap encloses 1 empty interior in 1 hole, ntap encloses 1 empty interior in 1 hole"
+
+
+def test_a_bar_across_the_interior_leaves_two_enclosed_parts(stub_cases):
+    verdict = rings.check_cell(stub_cases["s04"], "lugs_diode")
+    assert verdict.detail == "ptap encloses 1 NMOS Activ in 1 hole, ntap encloses 1 empty interior in 2 holes"
+
+
+def test_a_cut_beside_a_bar_names_only_the_open_part(stub_cases):
+    verdict = rings.check_cell(stub_cases["s07"], "lugs_diode")
+    assert verdict.detail == ("ntap leaves the interior (0.150, 3.700)-(1.290, 4.890) um outside its holes, "
+                              "missing ring part (1.290, 4.000)-(1.440, 4.300) um")
+
+
+@pytest.mark.parametrize("case, place", [
+    ("s08", "missing ring part (0.000, 3.000)-(0.150, 3.400) um"),
+    ("s09", "hole open along x 0.960 um, y 2.700..2.800 um"),
+])
+def test_a_cut_with_a_stub_in_the_ring_fill_opens_it(stub_cases, case, place):
+    verdict = rings.check_cell(stub_cases[case], "lugs_fill_2")
+    assert verdict.detail.startswith("ntap leaves the interior (0.150, 2.480)-(0.810, 4.890) um outside its holes")
+    assert place in verdict.detail
+
+
+# s06 leaves 10 nm of the interior uncovered and passes
+@pytest.mark.parametrize("case", ["s10", "s11"])
+def test_tap_over_the_whole_interior_fails_with_or_without_a_cut(stub_cases, case):
+    verdict = rings.check_cell(stub_cases[case], "lugs_diode")
+    assert verdict.detail == "ntap fills the interior (0.150, 2.480)-(1.290, 4.890) um, no loop around it"
+
+
+def test_a_notch_into_a_filled_interior_fails_as_open(stub_cases):
+    verdict = rings.check_cell(stub_cases["s12"], "lugs_diode")
+    assert verdict.detail.startswith("ntap leaves the interior (1.200, 3.000)-(1.290, 3.400) um outside its holes")
+    assert "fills the interior" not in verdict.detail
+
+
+def copy_with_case(built, tmp_path, path):
+    folder = tmp_path / "gds"
+    shutil.copytree(built, folder)
+    shutil.copy(path, folder / os.path.basename(path))
+    return folder
+
+
+@pytest.mark.parametrize("case", ["s02", "s03", "s06"])
+def test_a_stub_keeps_the_rows_closed(built, stub_cases, tmp_path, case):
+    verdict = check_rows(copy_with_case(built, tmp_path, stub_cases[case]), tmp_path)
+    assert verdict.passed, verdict.line()
+
+
+def test_a_filled_interior_fails_in_every_row_pair(built, stub_cases, tmp_path):
+    verdict = check_rows(copy_with_case(built, tmp_path, stub_cases["s10"]), tmp_path)
+    assert not verdict.passed and verdict.result == rings.RING_OPEN
+    assert failing_pairs(verdict) == [f"pair {number}" for number in range(1, 2 * len(RECIPES) + 1)]
+    assert verdict.detail.count("ntap fills the interior") == 2 * len(RECIPES) * 4
+
+
+# --------------------------------------------------------------
+#  Case tables
+# --------------------------------------------------------------
+
+def write_table(tmp_path, *rows):
+    table = tmp_path / "cases.txt"
+    table.write_text("".join(f"{row}\n" for row in rows))
+    return str(table)
+
+
+@pytest.mark.parametrize("row", [
+    "m99 lugs_fill_2 cut Activ bottom_ptap 0.4 -0.15 0.45",
+    "m99 lugs_fill_2 cut Activ bottom_ptap 0.4 -0.15 0.45 0.15 0.2",
+    "m99 lugs_fill_2 trim Activ bottom_ptap 0.4 -0.15 0.45 0.15",
+    "m99 lugs_fill_2 cut Metal1 bottom_ptap 0.4 -0.15 0.45 0.15",
+    "m99 lugs_fill_2 cut Activ bottom_ptap 0.4 -0.15 0,45 0.15",
+], ids=["short", "long", "edit", "layer", "number"])
+def test_a_garbled_case_row_is_refused(tmp_path, row):
+    with pytest.raises(ValueError, match="cannot read"):
+        build_cuts.read_cases(write_table(tmp_path, row))
+
+
+@pytest.mark.parametrize("box", ["0.45 -0.15 0.40 0.15", "0.40 0.15 0.45 -0.15", "0.40 -0.15 0.40 0.15"],
+                         ids=["x", "y", "zero width"])
+def test_a_case_row_with_an_empty_box_is_refused(tmp_path, box):
+    with pytest.raises(ValueError, match="empty box"):
+        build_cuts.read_cases(write_table(tmp_path, f"m99 lugs_fill_2 cut Activ bottom_ptap {box}"))
+
+
+def test_a_case_that_edits_two_cells_is_refused(tmp_path):
+    table = write_table(tmp_path, "s99 lugs_fill_2 add Activ right_ntap 0.80 2.675 0.81 2.88",
+                        "s99 lugs_diode  cut Activ right_ntap 1.29 3.000 1.44 3.40")
+    with pytest.raises(ValueError, match="edits lugs_fill_2 and lugs_diode"):
+        build_cuts.read_cases(table)
+
+
+def test_a_case_split_by_another_is_refused(tmp_path):
+    table = write_table(tmp_path, "s98 lugs_fill_2 add Activ right_ntap 0.80 2.675 0.81 2.88",
+                        "s99 lugs_fill_2 cut Activ left_ntap  0.00 3.000 0.15 3.40",
+                        "s98 lugs_fill_2 cut Activ left_ntap  0.00 3.000 0.15 3.40")
+    with pytest.raises(ValueError, match="case s98 is split"):
+        build_cuts.read_cases(table)
+
+
+def test_a_table_without_cases_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no cases"):
+        build_cuts.read_cases(write_table(tmp_path, "# case cell edit layer strip x0 y0 x1 y1"))
+
+
+# An edit that misses its layer would leave the generated cell as it
+# is, and a harmless case would then pass without testing anything.
+@pytest.mark.parametrize("row", [
+    "h99 lugs_fill_2 add Activ right_ntap 0.820 2.675 0.900 2.880",
+    "h99 lugs_fill_2 cut Activ inside     0.300 0.500 0.600 0.900",
+], ids=["add onto Activ", "cut from nothing"])
+def test_an_edit_that_changes_nothing_is_refused(tmp_path, row):
+    with pytest.raises(ValueError, match="case h99: .* leaves lugs_fill_2 unchanged"):
+        build_cuts.build(write_table(tmp_path, row), str(tmp_path / "out"))
+
+
+def test_a_case_of_an_unknown_cell_is_refused(tmp_path):
+    table = write_table(tmp_path, "h99 lugs_fill_3 add Activ right_ntap 0.80 2.675 0.81 2.88")
+    with pytest.raises(ValueError, match="generator failed, generate: unknown cell lugs_fill_3"):
+        build_cuts.build(table, str(tmp_path / "out"))
 
 
 # --------------------------------------------------------------

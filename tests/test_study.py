@@ -223,6 +223,87 @@ def test_ngspice_failure_fails_the_search(tmp_path):
 
 
 # --------------------------------------------------------------
+#  Logically masked node-states
+# --------------------------------------------------------------
+# Each case is one struck node n, held at VDD by 1 TOhm, and one
+# output Y. How Y hangs on n decides the case.
+
+CASES_MASKED = {
+    "masked":     ["ry Y VDD 1k"],
+    "heavy":      ["cheavy n VSS 10p", "efollow Y VSS n VSS 1"],
+    "coupled":    ["ccouple n Y 10f", "ry Y VDD 1g"],
+    "pinned":     ["vpin n VSS 1.2", "ry Y VDD 1k"],
+}
+
+
+def masked_case(name):
+    text = "\n".join([f".subckt {name}_node n Y VDD VSS", "rhold n VDD 1e12", *CASES_MASKED[name],
+                      f".ends {name}_node"])
+    cell = netlist.Cell(f"{name}_node", ["n", "Y", "VDD", "VSS"], text, diffusion={"n": {"n"}})
+    return strike.Target("case", cell, (), ("Y",), "", 10e-15)
+
+
+def struck(name, header, tmp_path):
+    nodes = strike.study(masked_case(name), header, 1.2, str(tmp_path / name), workers=1)
+    return nodes[0].strikes[("", "n")]
+
+
+def test_a_masked_node_state_that_never_upsets_is_listed_apart_from_the_misses(header, tmp_path):
+    result = struck("masked", header, tmp_path)
+    assert result.masked and not result.found and not result.miss
+    assert result.reason == "masked, no upset up to 1000 fC" and result.swing == pytest.approx(0, abs=1e-3)
+    node = strike.Node("n", strikes={("", "n"): result})
+    lines, _ = study.figures({"lugs": (None, [node])})
+    assert "qcrit_misses = 0" in lines and "qcrit_masked = 1" in lines
+
+
+def test_a_node_state_that_is_not_masked_and_never_upsets_stays_a_miss(header, tmp_path):
+    result = struck("heavy", header, tmp_path)
+    assert not result.masked and result.miss and result.reason == search.NO_UPSET
+    node = strike.Node("n", strikes={("", "n"): result})
+    lines, _ = study.figures({"lugs": (None, [node])})
+    assert "qcrit_misses = 1" in lines and "qcrit_masked = 0" in lines
+
+
+def test_a_masked_node_state_that_upsets_gives_its_figure(header, tmp_path):
+    # Y falls by half of n's drop through 10 fF into the 10 fF load,
+    # so it crosses 0.6 V at 10 fF * 0.6 V = 6 fC
+    result = struck("coupled", header, tmp_path)
+    assert result.masked and result.found and not result.miss
+    assert result.charge == pytest.approx(6.0, rel=0.02)
+
+
+def test_a_forced_operating_point_that_ngspice_cannot_solve_fails(header, tmp_path):
+    with pytest.raises(strike.StrikeError):
+        struck("pinned", header, tmp_path)
+
+
+@pytest.mark.parametrize("level, expected", [(1.2 * 0.91, True), (1.2 * 0.89, False)])
+def test_a_high_output_just_inside_and_just_past_the_share_of_the_rail(level, expected):
+    assert strike.masked({"Y": 1.2}, {"Y": level}, ("Y",), 1.2) is expected
+
+
+@pytest.mark.parametrize("level, expected", [(1.2 * 0.09, True), (1.2 * 0.11, False)])
+def test_a_low_output_just_inside_and_just_past_the_share_of_the_rail(level, expected):
+    assert strike.masked({"Y": 0.0}, {"Y": level}, ("Y",), 1.2) is expected
+
+
+@pytest.mark.parametrize("outputs", [("X", "Y"), ("Y", "X")])
+def test_one_output_that_leaves_its_rail_unmasks_in_either_order(outputs):
+    free, forced = {"X": 1.2, "Y": 0.0}, {"X": 1.19, "Y": 0.9}
+    assert strike.masked(free, forced, outputs, 1.2) is False
+    assert strike.masked(free, {"X": 1.19, "Y": 0.01}, outputs, 1.2) is True
+
+
+@pytest.mark.parametrize("text", ["", "forced - n w1 x", "forced - n w9 1.2", "forced - n w1 1.2\nforced - n w1 1.2"],
+                         ids=["nothing printed", "garbled level", "unknown wire", "printed twice"])
+def test_missing_or_garbled_forced_levels_fail(text):
+    target = masked_case("masked")
+    with pytest.raises(strike.StrikeError):
+        strike.read_forced(text, target, "n", [("", "n")])
+
+
+# --------------------------------------------------------------
 #  Report tables
 # --------------------------------------------------------------
 
@@ -250,3 +331,14 @@ def test_a_miss_reaches_the_miss_list_and_never_the_least():
 def test_a_missing_record_fails_the_report(tmp_path):
     with pytest.raises(report.ReportError, match="no readable study record"):
         report.read_records(str(tmp_path))
+
+
+def test_a_masked_node_state_is_counted_apart_and_printed_with_its_swing():
+    masked = node("Sb", ("000", "n"), charge=None)
+    masked["strikes"][0].update(masked=True, reason=search.MASKED, swing=0.042)
+    upset = node("Sb", ("100", "p"), charge=12.5)
+    upset["strikes"][0]["masked"] = True
+    assert report.charge_text(masked["strikes"][0]) == ("masked, no upset up to 1000 fC, output moved 0.042 V "
+                                                       "at the top")
+    assert report.charge_text(upset["strikes"][0]) == "12.50, masked"
+    assert report.is_masked_miss(masked["strikes"][0]) and not report.is_masked_miss(upset["strikes"][0])

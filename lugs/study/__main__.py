@@ -44,11 +44,12 @@ def targets(cell, netlist_path, unringed):
 # --------------------------------------------------------------
 
 def summary(nodes):
-    """Least search, misses and not-struck nodes of one netlist."""
+    """Least search, misses, masked node-states that never upset, and not-struck nodes of one netlist."""
     searches = {(node.name, state, sense): result
                 for node in nodes for (state, sense), result in node.strikes.items()}
-    misses = [(key, result.reason) for key, result in searches.items() if not result.found]
-    return search.least(searches), misses, [node for node in nodes if not node.strikes]
+    misses = [(key, result.reason) for key, result in searches.items() if result.miss]
+    masked = [(key, result.reason) for key, result in searches.items() if not result.found and not result.miss]
+    return search.least(searches), misses, masked, [node for node in nodes if not node.strikes]
 
 
 def record(target, nodes, measured):
@@ -91,7 +92,7 @@ def figures(results):
     """name = value lines, and the netlists whose searches found no charge at all."""
     lines, least, empty = [], {}, []
     for label, (_, nodes) in results.items():
-        best, misses, not_struck = summary(nodes)
+        best, misses, masked, not_struck = summary(nodes)
         prefix = "" if label == "lugs" else f"{label}_"
         if best is not None:
             least[label] = best[1].charge
@@ -99,6 +100,7 @@ def figures(results):
         elif any(node.strikes for node in nodes):
             empty.append(label)
         lines.append(f"{prefix}qcrit_misses = {len(misses)}")
+        lines.append(f"{prefix}qcrit_masked = {len(masked)}")
         if label == "lugs":
             lines.append(f"not_struck = {len(not_struck)}")
     if "kit" in results and "lugs" in least and "kit" in least:
@@ -151,7 +153,8 @@ def main(argv=None):
         return 1
 
     for label, (target, nodes) in results.items():
-        for (name, state, sense), reason in summary(nodes)[1]:
+        _, misses, masked, _ = summary(nodes)
+        for (name, state, sense), reason in misses + masked:
             print(f"miss {label} {target.cell.name} node {name} state {strike.label(state)} "
                   f"{sense}-strike: {reason}", file=sys.stderr)
 

@@ -7,7 +7,7 @@ import json
 import os
 import sys
 
-from lugs.study import spacing
+from lugs.study import search, spacing, strike as bench
 from lugs.study.kit import KIT_CELLS
 from lugs.study.__main__ import RECORDS, commit
 
@@ -63,11 +63,19 @@ def pairing(lugs, kit):
     return paired
 
 
+def is_masked_miss(strike):
+    return strike["charge"] is None and strike.get("masked", False) and strike["reason"] == search.MASKED
+
+
 def charge_text(strike):
     if strike is None:
         return "not struck"
+    if is_masked_miss(strike):
+        return f"{strike['reason']}, output moved {strike['swing']:.3f} V at the top"
     if strike["charge"] is None:
         return f"miss, {strike['reason']}"
+    if strike.get("masked", False):
+        return f"{strike['charge']:.2f}, masked"
     return f"{strike['charge']:.2f}"
 
 
@@ -153,16 +161,21 @@ def page(records):
                      for label in ("lugs", "unringed", "kit")]
             ratio = (f"{float(texts[0]) / float(texts[2]):.3f}"
                      if "kit" in netlists and "none" not in (texts[0], texts[2]) else "none")
-            count = sum(1 for netlist in netlists.values() for strike in strikes(netlist).values()
-                        if strike["charge"] is None)
-            summary.append([cell, corner, *texts, ratio, str(count)])
+            counts = []
+            for label in ("lugs", "kit"):
+                found = list(strikes(netlists[label]).values()) if label in netlists else []
+                masked = sum(1 for strike in found if is_masked_miss(strike))
+                missed = sum(1 for strike in found if strike["charge"] is None) - masked
+                counts.append(f"{missed} and {masked}" if label in netlists else "no netlist")
+            summary.append([cell, corner, *texts, ratio, *counts])
     lines += ["Least critical charge", "---------------------", "",
-              "The least critical charge of each netlist over its nodes and states, in fC, the ratio of the "
-              "LUGS cell to the kit cell and the count of misses are given in the following table. The ratio "
-              "is taken from the rounded figures shown here, and signoff's qcrit_ratio from the bench's own.",
+              "The least critical charge of each netlist over its nodes and states, in fC, and the ratio of "
+              "the LUGS cell to the kit cell are given in the following table, with the count of misses and "
+              "of masked node-states that never upset, of the LUGS cell and of the kit cell. The ratio is "
+              "taken from the rounded figures shown here, and signoff's qcrit_ratio from the bench's own.",
               ""]
-    lines += list_table(["cell", "corner", "LUGS", "unringed", "kit", "ratio", "misses"], summary,
-                        [14, 18, 10, 10, 10, 10, 8])
+    lines += list_table(["cell", "corner", "LUGS", "unringed", "kit", "ratio", "LUGS misses and masked",
+                         "kit misses and masked"], summary, [14, 18, 9, 9, 9, 8, 12, 12])
     lines.append("")
 
     for cell in CELLS:
@@ -179,7 +192,9 @@ def page(records):
     missed = misses(records)
     lines += ["Miss list", "---------", ""]
     if missed:
-        lines += ["The following searches did not give a critical charge.", ""]
+        lines += ["The following searches did not give a critical charge. A masked node-state is one whose "
+                  f"node, forced to the other rail, leaves every output within {bench.MASK_SHARE:.0%} of the supply "
+                  "of its rail, and it is counted apart from the misses.", ""]
         lines += [f"- {miss}" for miss in missed]
     else:
         lines += ["Every search of every netlist at both corners gave a critical charge, so the miss list "

@@ -21,6 +21,7 @@ MOST         = 30
 NO_UPSET     = f"no upset up to {HIGH:g} fC"
 BELOW_RANGE  = f"upsets at {LOW:g} fC, the bottom of the range"
 NOT_NARROWED = f"not narrowed to {WIDTH * 100:g} % within {MOST} iterations"
+MASKED       = f"masked, {NO_UPSET}"
 
 
 class SearchError(RuntimeError):
@@ -39,10 +40,25 @@ class Search:
     charge:     float = None
     reason:     str = ""
     iterations: int = 0
+    masked:     bool = False
+    swing:      float = None
 
     @property
     def found(self):
         return self.charge is not None
+
+    @property
+    def miss(self):
+        """Not found, and not a masked node-state that never upset."""
+        return not self.found and self.reason != MASKED
+
+
+def mask(result):
+    """The search of a logically masked node-state; only its no-upset miss changes reason."""
+    result.masked = True
+    if result.reason == NO_UPSET:
+        result.reason = MASKED
+    return result
 
 
 # --------------------------------------------------------------

@@ -248,7 +248,7 @@ def measure(point_label, widths, target, folder, header, vdd):
     searches = {(node.name, state, sense): result
                 for node in nodes for (state, sense), result in node.strikes.items()}
     least = search.least(searches)
-    misses = [(key, result.reason) for key, result in searches.items() if not result.found]
+    misses = [(key, result.reason) for key, result in searches.items() if result.miss]
     for (name, state, sense), reason in misses:
         print(f"miss {point_label} node {name} state {strike.label(state)} {sense}-strike: {reason}",
               file=sys.stderr)

@@ -88,8 +88,8 @@ def header_lines(header, vdd, title):
 
 
 def upset_lines(target, wire, half):
-    """Control lines that set 'upset' when any output crosses half the supply."""
-    lines = ["let upset = 0"]
+    """Control lines that set 'upset' when any output crosses half the supply, and 'swing'."""
+    lines = ["let upset = 0", "let swing = 0"]
     for index, output in enumerate(target.outputs):
         probe = f"v({wire[output]})"
         lines += [f"let start{index} = {probe}[0]",
@@ -100,6 +100,12 @@ def upset_lines(target, wire, half):
                   "end",
                   f"if start{index} lt {half:g} and high{index} gt {half:g}",
                   "  let upset = 1",
+                  "end",
+                  f"if high{index} - start{index} gt swing",
+                  f"  let swing = high{index} - start{index}",
+                  "end",
+                  f"if start{index} - low{index} gt swing",
+                  f"  let swing = start{index} - low{index}",
                   "end"]
     return lines
 
@@ -109,7 +115,8 @@ def strike_lines(target, wire, half):
     return [f"let amp = {amplitude}",
             f"alter @istrike[exp] = [ 0 $&amp {DELAY:g} {RISE:g} {DELAY:g} {FALL:g} ]",
             f"tran {STEP:g} {STOP:g} 0 {LARGEST:g}",
-            *upset_lines(target, wire, half)]
+            *upset_lines(target, wire, half),
+            "echo \"swing $&q $&swing\""]
 
 
 def search_deck(target, header, vdd, strike, low=search.LOW, high=search.HIGH):
@@ -142,6 +149,92 @@ def levels_deck(target, header, vdd, states):
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# --------------------------------------------------------------
+#  Logically masked node-states
+# --------------------------------------------------------------
+# A voltage source forces the node to the rail that its strike
+# pulls it towards, in the same input state. When every output then
+# stays within MASK_SHARE of the supply of its own rail, the node's
+# level cannot change any output and the node-state is masked
+# (architecture 6.1).
+
+MASK_SHARE = 0.1
+
+
+def forced_deck(target, header, vdd, node, keys):
+    """Operating points of one node forced to the other rail, one for each (state, sense)."""
+    wire = wires(target)
+    lines = header_lines(header, vdd, f"forced {target.label} {target.cell.name} {node}")
+    lines += circuit(target, vdd, keys[0][0], wire)
+    lines += [f"vforce {wire[node]} 0 0", ".control"]
+    for state, sense in keys:
+        for pin, level in zip(target.inputs, state):
+            lines.append(f"alter vin_{pin} dc = {vdd if level == '1' else 0}")
+        lines += [f"alter vforce dc = {0 if sense == 'n' else vdd}", "op"]
+        for output in target.outputs:
+            lines += [f"let level = v({wire[output]})",
+                      f"echo \"forced {label(state)} {sense} {wire[output]} $&level\""]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+FORCED = re.compile(r"^forced\s+(\S+)\s+([np])\s+(w\d+)\s+(\S+)\s*$")
+
+
+def read_forced(output, target, node, keys):
+    """Output levels of each forced (state, sense); every one must be printed once."""
+    names = {value: net for net, value in wires(target).items()}
+    found = {}
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("forced"):
+            continue
+        match = FORCED.match(line)
+        try:
+            state, sense, net, level = match.group(1), match.group(2), names[match.group(3)], float(match.group(4))
+        except (AttributeError, KeyError, ValueError):
+            raise StrikeError(f"unreadable forced level line '{line}'") from None
+        levels = found.setdefault((state.strip("-"), sense), {})
+        if net in levels:
+            raise StrikeError(f"forced level of {net} printed twice in state {state}")
+        levels[net] = level
+    for state, sense in keys:
+        missing = [net for net in target.outputs if net not in found.get((state, sense), {})]
+        if missing:
+            raise StrikeError(f"{target.label} {target.cell.name}: no level of {', '.join(missing)} with {node} "
+                              f"forced in state {label(state)}, {sense}-strike")
+    return found
+
+
+def masked(free, forced, outputs, vdd):
+    """Whether every output stays within MASK_SHARE of the supply of the rail that it sits at when free."""
+    for output in outputs:
+        rail = vdd if free[output] > vdd / 2 else 0.0
+        if abs(forced[output] - rail) > MASK_SHARE * vdd:
+            return False
+    return True
+
+
+SWING = re.compile(r"^swing\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_swing(output, charge, where):
+    """Largest output excursion, in V, of the trial at charge fC."""
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("swing"):
+            continue
+        match = SWING.match(line)
+        try:
+            value, swing = float(match.group(1)), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise StrikeError(f"{where}: unreadable swing line '{line}'") from None
+        if abs(value - charge) <= 1e-6 * charge:
+            return swing
+    raise StrikeError(f"{where}: no swing printed for the trial at {charge:g} fC")
 
 
 # --------------------------------------------------------------
@@ -222,12 +315,18 @@ def plan(target, levels, vdd):
 
 
 def study(target, header, vdd, folder, workers):
-    """Every node of one netlist with its searches, after one levels run."""
+    """Every node of one netlist with its searches, after one levels run and the forced runs."""
     states = states_of(target)
     output = run(os.path.join(folder, "levels"), "levels", levels_deck(target, header, vdd, states))
-    planned = plan(target, read_levels(output, target, states), vdd)
+    levels = read_levels(output, target, states)
+    planned = plan(target, levels, vdd)
 
-    jobs = [(node, key) for node in planned for key in node.strikes]
+    def forced(node):
+        keys = list(node.strikes)
+        tag = re.sub(r"[^A-Za-z0-9_]", "_", f"forced_{node.name}")
+        text = run(os.path.join(folder, tag), "forced", forced_deck(target, header, vdd, node.name, keys))
+        found = read_forced(text, target, node.name, keys)
+        return {key for key in keys if masked(levels[key[0]], found[key], target.outputs, vdd)}
 
     def one(job):
         node, (state, sense) = job
@@ -235,13 +334,18 @@ def study(target, header, vdd, folder, workers):
         tag = re.sub(r"[^A-Za-z0-9_]", "_", f"{node.name}_{state}_{sense}")
         text = run(os.path.join(folder, tag), "strike", search_deck(target, header, vdd, strike))
         try:
-            trials = search.read_trials(text)
-            return search.judge(trials)
+            result = search.judge(search.read_trials(text))
         except search.SearchError as error:
             raise StrikeError(f"{target.label} {target.cell.name} node {node.name} state {state} "
                               f"{sense}-strike: {error}") from None
+        result.swing = read_swing(text, search.HIGH, f"{target.label} {target.cell.name} node {node.name} "
+                                                     f"state {state} {sense}-strike")
+        return result
 
+    struck = [node for node in planned if node.strikes]
+    jobs = [(node, key) for node in struck for key in node.strikes]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        masks = dict(zip((node.name for node in struck), pool.map(forced, struck)))
         for (node, key), result in zip(jobs, pool.map(one, jobs)):
-            node.strikes[key] = result
+            node.strikes[key] = search.mask(result) if key in masks[node.name] else result
     return planned

@@ -9,8 +9,8 @@ LUGS design review findings
 1 Scope
 =======
 
-This table answers the findings DR-1 to DR-11 of the architecture review of
-the LUGS plan. Each row names the failing case, its severity, the fix or the
+These tables answer the findings DR-1 to DR-24 of the reviews of the LUGS
+plan and the faults found in the library. Each row names the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 built later names the build order step that will cover it. The commands are
 those of the repository, run from its root.
@@ -271,8 +271,8 @@ changes. Their state is given in the following table.
      - ``tests/test_rings.py`` builds the eight survivors (m03, m17, m21,
        m31, m39, m46, m52 and m56, listed in
        ``tests/cases/rings/fill_2_cuts.txt``) from the generated cell, and
-       each fails with RING OPEN. Seven edits that keep both rings closed
-       (``fill_2_harmless.txt``) pass.
+       each fails with RING OPEN. Eight edits that keep both rings closed
+       (``fill_2_harmless.txt``) pass, among them the stub of section 6.
    * - 2
      - A side strip cut inside a row is closed by the neighbour's strip, so
        only a row end shows it, and the row check had put one cell kind at
@@ -295,3 +295,97 @@ changes. Their state is given in the following table.
        held far less than GFil.g's 15 %, whichever fill was used.
      - Fixed, as DR-17 in section 4.
      - ``tests/test_density.py``, with the figures of DR-17.
+
+6 Review of the changes for storage cells and the shared strike
+===============================================================
+
+The findings DR-20 to DR-24 came from reading the plan as changed for
+lugs_dfrbp_1, masked node-states, the well model, the shared strike, the
+registered block and the redundant cells, and from working cases on
+sg13g2_dfrbp_1 in ngspice. The random draw of 80 damaged rings of the same
+review (seed 20261223) flagged one harmless change, which is the last row.
+Their state is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 10 25 25
+
+   * - finding
+     - failing case
+     - severity
+     - state
+     - covered by
+   * - DR-20
+     - Struck at 1000 fC, sg13g2_dfrbp_1 keeps its stored value in 48 of
+       80 node-states, so no flip-flop could meet qcrit_misses = 0. A
+       forced operating point of a storage node is steady, so the plan's
+       test of a masked node-state could not serve a storage cell.
+     - blocks the library
+     - Fixed for the logic cells. The bench forces each struck node to
+       the other rail in an operating point of the same state, and a
+       node-state whose outputs all stay within 10 % of the supply of
+       their rail is masked. A masked node-state is still searched. When
+       it never upsets, it is printed on the miss list as "masked, no
+       upset up to 1000 fC" and counted as qcrit_masked. The storage
+       cells' test, which holds the node at the other rail for 1 ns and
+       reads the stored value 2 ns after release, comes with the study of
+       lugs_dfrbp_1 (build order step 8).
+     - ``tests/test_study.py`` runs a masked node-state, one that is not
+       masked and never upsets, a masked one that upsets at 6 fC, and a
+       forced operating point that ngspice cannot solve, and judges
+       outputs just inside and just past 10 % of their rail. signoff's
+       qcrit_misses rows of every logic cell at both corners. The
+       flip-flop's row stands in signoff/pending.
+   * - DR-21
+     - The flip-flop study at three builds, two corners and the shared
+       strike takes about 30 minutes on 2 cores, against 6 minutes planned
+       for all study benches.
+     - breaks the CI limit
+     - Not built yet. The unringed build of a storage cell runs only the
+       well model and the spacing figures in CI, a masked node-state
+       costs one run, and the shared strike runs at lambda 1.0 um only.
+     - The CI step times of doc/ci_budget.rst, measured when the
+       flip-flop study is built (build order step 8).
+   * - DR-22
+     - With both bare nodes at VDD, a shared strike that pulls each
+       neighbour away from its own level agrees with the right rule, so
+       the hand check could not see the sense error that turns RCC's gain
+       into a loss.
+     - degrades the study
+     - Not built yet. The pull will follow the diffusion type only, and
+       the hand check will add a neighbour held at 0 V and a p-diffusion
+       point.
+     - signoff/pending row lugs:spec:hand_shared_fraction, and the fault
+       of the level-based rule, both with the shared strike (build order
+       step 8).
+   * - DR-23
+     - The least same-type distance of an RCC pair stays under R_max when
+       only the n facing is moved away, so the planted fault would pass.
+     - degrades the fault
+     - Not built yet. The spacing check will hold the n-to-n and the
+       p-to-p distance of each RCC pair to R_max apart.
+     - The RCC fault entry, added with lugs_dfrbp_1 (build order step 7).
+   * - DR-24
+     - Redundant partners beyond 3 lambda receive no shared charge, so a
+       DICE cell with pairs at 3.05 um, or any DICE at lambda 0.5 um,
+       shows no upset at 1000 fC and gives no figure.
+     - degrades the next release
+     - Not built yet. Listed redundant partners are never cut off, and a
+       shared search with no upset at 1000 fC is reported as a bound.
+     - The DICE study's tests, with lugs_dice_1 (build order step 10).
+   * - ring stub
+     - A piece of ntap Activ 10 nm deep on the inner side of lugs_fill_2's
+       right ntap strip, at (0.800, 2.675) to (0.810, 2.880) um, failed
+       the ring check although the ring stays closed, because a ring with
+       no device was held to a whole interior box. lugs_diode's empty ntap
+       ring behaved alike.
+     - false alarm of a check
+     - Fixed. A device-less ring is judged on the part of its interior
+       box that its tap leaves uncovered, which must lie inside the
+       ring's holes. Tap over the whole interior fails, since it leaves no
+       loop to show.
+     - ``tests/test_rings.py`` builds case h08 of ``fill_2_harmless.txt``
+       and the stubs of ``stub_harmless.txt`` (lugs_nand2_1, lugs_diode
+       and lugs_fill_2), which pass alone and in the rows, and the stubs
+       with cuts or a filled interior of ``stub_cuts.txt``, which fail
+       with RING OPEN. Every case of ``fill_2_cuts.txt`` still fails.

@@ -13,13 +13,12 @@ The study measures what a single-event strike takes to upset each logic
 cell. It runs on three extracted netlists of each cell, the LUGS cell, its
 unringed build and the kit cell that it is compared with. The central cells
 are lugs_inv_1, lugs_nand2_1 and lugs_aoi21_1, against sg13g2_inv_1,
-sg13g2_nand2_1 and sg13g2_a21oi_1, and the specification holds their
-figures to limits. The cells of build order step 5 that are drawn,
+sg13g2_nand2_1 and sg13g2_a21oi_1. The cells of build order step 5,
 lugs_nor2_1, lugs_oai21_1, lugs_inv_4, lugs_buf_2 and lugs_mux2_1, run the
 same bench against sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_inv_4,
-sg13g2_buf_2 and sg13g2_mux2_1, and their figures are printed without
-limits until the specification has rows for them. lugs_tie is studied alone, because the kit has no cell with both
-ties.
+sg13g2_buf_2 and sg13g2_mux2_1. The specification holds the figures of all
+eight cells to the same limits. lugs_tie is studied alone, because the kit
+has no cell with both ties.
 
 The unringed build has the same devices and wiring as the LUGS cell. It
 keeps the contacted rail strips and drops the mid and side strips of both
@@ -134,14 +133,42 @@ is printed on the miss list with its reason and is never counted as a
 figure. A node that never holds the level its diffusion could upset, as
 both outputs of lugs_tie, is reported as not struck.
 
+A node-state in which the node's level cannot change any output is
+logically masked. Before the searches, the bench runs an operating point
+of each struck node-state in which a voltage source forces the node to the
+rail that its strike pulls it towards. When every output then stays within
+10 % of the supply of the rail that it holds unforced, the node-state is
+masked. A masked node-state is still searched, and a masked one that upsets
+gives its figure like any other. One that shows no upset up to 1000 fC is
+printed on the miss list as "masked, no upset up to 1000 fC", with the
+largest output excursion of its top trial, and is counted as qcrit_masked
+apart from qcrit_misses. An operating point that ngspice cannot solve, or
+an output level that is not printed, fails the bench.
+
+lugs_mux2_1 is the cell with masked node-states. Its select inverter drives
+Sb, and Sb is struck once in each of the eight input states. With the
+inputs taken in the order A0, A1, S, six of these strikes give no upset up
+to 1000 fC. Five of them are masked, the n-strikes in states 000 and 010
+and the p-strikes in states 001, 011 and 111. The n-strike in state 110 is
+not masked, so it counts in qcrit_misses. With Sb forced to 0 and S at 0,
+neither branch of the complex gate conducts, nx is held only by the
+leakage of the off devices, and the operating point leaves it high, so X
+falls. The same node-state holds its level through a strike, because nx
+keeps its charge for the few hundred picoseconds that Sb stays low. In
+state 001 nx floats as well, and leakage leaves it on the side that keeps
+X. sg13g2_mux2_1 has the same six strikes on its select inverter's output
+without an upset, and the forced operating points mark the same five of
+them masked and the same state 110 not masked, at both corners.
+
 3 Critical charge
 =================
 
 The cell figure is the least critical charge over every node and state.
 The bench ``study_CELL`` of signoff/lugs.toml prints it for each netlist,
-with the ratio of the LUGS cell to the kit cell (qcrit_ratio) and the count
-of misses (qcrit_misses). signoff runs the benches at both corners and
-holds qcrit_ratio to at least 1.0 and qcrit_misses to 0. After each run
+with the ratio of the LUGS cell to the kit cell (qcrit_ratio), the count of
+misses (qcrit_misses) and the count of masked node-states that never upset
+(qcrit_masked). signoff runs the benches at both corners and holds
+qcrit_ratio to at least 1.0 and qcrit_misses to 0. After each run
 the bench records every search in build/study, and ``make hardening``
 writes the tables below from those records.
 

@@ -21,7 +21,8 @@ except ValueError as error:
         raise
     sys.exit(f"generate: {error}")
 
-GRID = round(GRID_UM * 1000)
+GRID      = round(GRID_UM * 1000)
+WIDTH_MAX = {"nmos": t.NMOS_WIDTH_MAX, "pmos": t.PMOS_WIDTH_MAX}
 
 
 class RecipeError(ValueError):
@@ -129,15 +130,68 @@ def contact_stack(lo, hi):
     return [first + i * t.CONTACT_PITCH for i in range(count)]
 
 
+def finger_fault(what, width, limit):
+    """Why the template cannot draw a finger of width nm, or None."""
+    if isinstance(width, bool) or not isinstance(width, int):
+        return f"{what} width {width!r} is not a whole number of nm"
+    if not 0 < width <= limit:
+        return f"{what} width {width} nm is outside the template's finger limit of {limit} nm"
+    if width % GRID:
+        return f"{what} width {width} nm is off the {GRID} nm grid"
+    return None
+
+
+def gate_widths(name, row, kind):
+    """Width of each gate of row in nm, checked against the template."""
+    limit = WIDTH_MAX[kind]
+    count = len(row.gates)
+    unknown = [index for index in row.widths if isinstance(index, bool) or index not in range(count)]
+    if unknown:
+        raise RecipeError(f"{name}: {kind} row sets a width for gate {unknown[0]!r}, but its gates are "
+                          f"0 to {count - 1}")
+    widths = [row.gate_width(index) for index in range(count)]
+    for index, width in enumerate(widths):
+        fault = finger_fault(f"{kind} gate {index} ({row.gates[index]})", width, limit)
+        if fault:
+            raise RecipeError(f"{name}: {fault}")
+    return widths
+
+
+# Between fingers of unequal width the Activ steps inside their
+# diffusion column, Gat.d from the narrower finger's poly. The raised
+# part is the column less Gat.d wide, over Act.a, and a finger
+# narrower than both neighbours leaves a notch of its gate length
+# plus twice Gat.d, over Act.b. Runs of one width merge, so a row of
+# one width is still drawn as a single box.
+def diffusion_boxes(recipe, widths, x0, x1):
+    runs = [(x0, recipe.gate(0), widths[0])]
+    for index, width in enumerate(widths):
+        left = recipe.gate(index)
+        right = left + t.GATE_LENGTH
+        runs.append((left, right, width))
+        if index + 1 == len(widths):
+            runs.append((right, x1, width))
+            continue
+        after, following = recipe.gate(index + 1), widths[index + 1]
+        step = right + nm("Gat.d") if width < following else after - nm("Gat.d")
+        runs += [(right, step, width), (step, after, following)]
+
+    boxes = []
+    for left, right, width in runs:
+        if boxes and boxes[-1][2] == width:
+            boxes[-1] = (boxes[-1][0], right, width)
+        else:
+            boxes.append((left, right, width))
+    return boxes
+
+
 def draw_row(drawing, recipe, row, kind):
     name = recipe.name
+    if not row.gates:
+        raise RecipeError(f"{name}: {kind} row has no gate")
     if len(row.gates) != len(row.nets) - 1:
         raise RecipeError(f"{name}: {kind} row has {len(row.nets)} diffusion nets for {len(row.gates)} gates")
-    limit = t.NMOS_WIDTH_MAX if kind == "nmos" else t.PMOS_WIDTH_MAX
-    if not 0 < row.width <= limit:
-        raise RecipeError(f"{name}: {kind} width {row.width} nm does not fit the template (at most {limit} nm)")
-    if row.width % GRID:
-        raise RecipeError(f"{name}: {kind} width {row.width} nm is off the {GRID} nm grid")
+    widths = gate_widths(name, row, kind)
 
     x0 = recipe.start
     x1 = recipe.end(len(row.nets) - 1)
@@ -145,20 +199,26 @@ def draw_row(drawing, recipe, row, kind):
         raise RecipeError(f"{name}: {kind} diffusion {x0}..{x1} nm leaves the device area "
                           f"{t.DEVICE_EDGE}..{drawing.width - t.DEVICE_EDGE} nm")
     if kind == "nmos":
-        y0, y1 = t.NMOS_BOTTOM, t.NMOS_BOTTOM + row.width
+        y0 = t.NMOS_BOTTOM
         pad, pad_poly = t.NMOS_PAD, t.NMOS_PAD_POLY
-        lo, hi = y0 + t.COLUMN_END - t.CONTACT // 2, min(y1 - (t.COLUMN_END - t.CONTACT // 2), t.NMOS_CONTACT_TOP)
     else:
-        y0, y1 = t.PMOS_BOTTOM, t.PMOS_BOTTOM + row.width
+        y0 = t.PMOS_BOTTOM
         pad, pad_poly = t.PMOS_PAD, t.PMOS_PAD_POLY
-        lo, hi = max(y0 + t.COLUMN_END - t.CONTACT // 2, t.PMOS_CONTACT_BOTTOM), y1 - (t.COLUMN_END - t.CONTACT // 2)
-    drawing.box("Activ", x0, y0, x1, y1)
+    for left, right, width in diffusion_boxes(recipe, widths, x0, x1):
+        drawing.box("Activ", left, y0, right, y0 + width)
     ends = {}
 
+    # A column's contacts keep Cnt.c inside the narrower of its
+    # fingers, since the Activ above it steps down beside that gate.
     for index, net in enumerate(row.nets):
         if net in row.bare:
             continue
         x = recipe.column(index)
+        y1 = y0 + min(widths[max(index - 1, 0):index + 1])
+        if kind == "nmos":
+            lo, hi = y0 + nm("Cnt.c"), min(y1 - nm("Cnt.c"), t.NMOS_CONTACT_TOP)
+        else:
+            lo, hi = max(y0 + nm("Cnt.c"), t.PMOS_CONTACT_BOTTOM), y1 - nm("Cnt.c")
         column_lo, column_hi = lo, hi
         if index in row.lift:
             if kind == "nmos":
@@ -204,7 +264,7 @@ def draw_row(drawing, recipe, row, kind):
         if kind == "nmos":
             drawing.box("GatPoly", left, y0 - nm("Gat.c"), right, pad_poly[1])
         else:
-            drawing.box("GatPoly", left, pad_poly[0], right, y1 + nm("Gat.c"))
+            drawing.box("GatPoly", left, pad_poly[0], right, y0 + widths[index] + nm("Gat.c"))
         drawing.box("GatPoly", min(left, pad_left), pad_poly[0], max(right, pad_right), pad_poly[1])
         if x in pads:
             continue
@@ -336,31 +396,82 @@ def has_devices(recipe):
 #  Width variants of the sizing sweep
 # --------------------------------------------------------------
 
+# A variant names a whole row as kind=NM and one gate as kind.I=NM,
+# kind nmos or pmos. The older form WN,WP sets the two rows.
+
+@dataclasses.dataclass
+class Widths:
+    nmos:  int = None
+    pmos:  int = None
+    gates: dict = dataclasses.field(default_factory=dict)
+
+
 def parse_widths(text):
-    """Wn and Wp in nm from 'WN,WP'."""
-    try:
-        nmos, pmos = (int(word) for word in text.split(","))
-    except ValueError:
-        raise RecipeError(f"widths '{text}' are not two whole numbers of nm, WN,WP") from None
-    return nmos, pmos
+    """Widths of a variant from 'WN,WP' or from kind=NM and kind.I=NM items."""
+    items = text.split(",")
+    if not any("=" in item for item in items):
+        try:
+            nmos, pmos = (int(word) for word in items)
+        except ValueError:
+            raise RecipeError(f"widths '{text}' are not two whole numbers of nm, WN,WP") from None
+        return Widths(nmos, pmos)
+
+    widths = Widths()
+    for item in items:
+        key, sign, value = item.partition("=")
+        key = key.strip()
+        kind, dot, index = key.partition(".")
+        if not sign or (dot and not index.isdigit()):
+            raise RecipeError(f"widths '{text}': item '{item}' is not kind=NM or kind.I=NM")
+        if kind not in WIDTH_MAX:
+            raise RecipeError(f"widths '{text}': kind '{kind}' is not nmos or pmos")
+        try:
+            width = int(value)
+        except ValueError:
+            raise RecipeError(f"widths '{text}': {key} is set to '{value}', not a whole number of nm") from None
+        target = (kind, int(index)) if dot else kind
+        if target in widths.gates or (not dot and getattr(widths, kind) is not None):
+            raise RecipeError(f"widths '{text}': {key} is set twice")
+        if dot:
+            widths.gates[target] = width
+        else:
+            setattr(widths, kind, width)
+    return widths
 
 
-def with_widths(recipe, nmos, pmos):
-    """The recipe with every NMOS finger at nmos and every PMOS finger at pmos nm."""
-    for kind, width, limit in (("nmos", nmos, t.NMOS_WIDTH_MAX), ("pmos", pmos, t.PMOS_WIDTH_MAX)):
-        if not 0 < width <= limit:
-            raise RecipeError(f"{recipe.name}: {kind} width {width} nm is outside the template's "
-                              f"finger limit of {limit} nm")
-        if width % GRID:
-            raise RecipeError(f"{recipe.name}: {kind} width {width} nm is off the {GRID} nm grid")
+def describe(widths):
+    parts = [f"W{kind[0]} {getattr(widths, kind) / 1000:g} um" for kind in WIDTH_MAX
+             if getattr(widths, kind) is not None]
+    parts += [f"{kind}.{index} {width / 1000:g} um" for (kind, index), width in sorted(widths.gates.items())]
+    return ", ".join(parts) or "the recipe's own widths"
+
+
+def with_widths(recipe, nmos=None, pmos=None, gates=None):
+    """The recipe with its rows at nmos and pmos nm and the gates of gates, keyed (kind, index), at their own."""
+    widths = Widths(nmos, pmos, dict(gates or {}))
+    for kind in WIDTH_MAX:
+        width = getattr(widths, kind)
+        fault = width is not None and finger_fault(kind, width, WIDTH_MAX[kind])
+        if fault:
+            raise RecipeError(f"{recipe.name}: {fault}")
+    strange = sorted({kind for kind, _ in widths.gates} - set(WIDTH_MAX))
+    if strange:
+        raise RecipeError(f"{recipe.name}: a gate width is set in row '{strange[0]}', not nmos or pmos")
     if not has_devices(recipe):
         raise RecipeError(f"{recipe.name}: no devices, so no widths to set")
-    return dataclasses.replace(recipe, nmos=dataclasses.replace(recipe.nmos, width=nmos),
-                               pmos=dataclasses.replace(recipe.pmos, width=pmos),
-                               sizing=f"Wn {nmos / 1000:g} and Wp {pmos / 1000:g} um, a sizing sweep variant")
+
+    # Gate indices and gate widths are checked where the row is drawn
+    rows = {}
+    for kind in WIDTH_MAX:
+        row = getattr(recipe, kind)
+        own = {index: width for (name, index), width in widths.gates.items() if name == kind}
+        width = row.width if getattr(widths, kind) is None else getattr(widths, kind)
+        rows[kind] = dataclasses.replace(row, width=width, widths={**row.widths, **own})
+    return dataclasses.replace(recipe, **rows, sizing=f"{describe(widths)}, a sizing sweep variant")
 
 
 def build(names, ringed=True, widths=None):
+    """Cells by name; widths is a Widths or a (WN, WP) pair for a sizing variant."""
     unknown = [name for name in names if name not in RECIPES]
     if unknown:
         raise RecipeError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(RECIPES)}")
@@ -368,9 +479,13 @@ def build(names, ringed=True, widths=None):
         bare = [name for name in names if not has_devices(RECIPES[name])]
         if bare:
             raise RecipeError(f"{', '.join(bare)}: no devices, so no unringed build")
+    if isinstance(widths, tuple):
+        widths = Widths(*widths)
     cells = {}
     for name in names:
-        recipe = RECIPES[name] if widths is None else with_widths(RECIPES[name], *widths)
+        recipe = RECIPES[name]
+        if widths is not None:
+            recipe = with_widths(recipe, widths.nmos, widths.pmos, widths.gates)
         cells[name] = to_cell(draw(recipe, ringed), set(recipe.inputs) | set(recipe.outputs) | {"VDD", "VSS"})
     return cells
 
@@ -390,8 +505,9 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all, or all with devices when unringed)")
     parser.add_argument("--unringed", action="store_true",
                         help="drop the mid and side tap strips, keeping the rail strips (default out build/unringed/gds)")
-    parser.add_argument("--widths", metavar="WN,WP",
-                        help="draw the named cells with these NMOS and PMOS finger widths in nm (needs --out)")
+    parser.add_argument("--widths", metavar="SPEC",
+                        help="draw the named cells at these finger widths in nm, as WN,WP or as items such as "
+                             "nmos=640,pmos.0=840, where kind=NM sets a row and kind.I=NM its gate I (needs --out)")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
 

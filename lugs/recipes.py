@@ -18,15 +18,32 @@ CLEAR = WIRE + WIRE_SPACE
 PAD_PITCH = PAD_POLY + nm("Gat.b")
 
 
+# A gate listed in widths takes its own width in nm; every other
+# gate of the row takes the row's width.
+
 @dataclass
 class Row:
+    width:  int
+    nets:   list
+    gates:  list
+    bare:   tuple = ()
+    lift:   dict = field(default_factory=dict)
+    cap:    dict = field(default_factory=dict)
+    pads:   dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+
+    def gate_width(self, index):
+        return self.widths.get(index, self.width)
+
+
+@dataclass(frozen=True)
+class Device:
+    kind:  str
+    index: int
+    gate:  str
+    left:  str
+    right: str
     width: int
-    nets:  list
-    gates: list
-    bare:  tuple = ()
-    lift:  dict = field(default_factory=dict)
-    cap:   dict = field(default_factory=dict)
-    pads:  dict = field(default_factory=dict)
 
 
 @dataclass
@@ -64,6 +81,18 @@ class Recipe:
     def end(self, index):
         """Right edge of the diffusion when column index is the last."""
         return self.column(index) + self.space.get(index, 0) - self.front(index) + COLUMN_END
+
+
+def devices(recipe):
+    """One Device for each gate, NMOS row then PMOS row, each left to right."""
+    found = []
+    for kind in ("nmos", "pmos"):
+        row = getattr(recipe, kind)
+        if row is None:
+            continue
+        for index, gate in enumerate(row.gates):
+            found.append(Device(kind, index, gate, row.nets[index], row.nets[index + 1], row.gate_width(index)))
+    return found
 
 
 def column_on_track(index, track):
@@ -289,8 +318,7 @@ def buffer_2():
                     inputs=("A",), outputs=("X",), nodes={"X": "high", "n1": "low"},
                     logic=[("buf", "X", "A")],
                     sizing="Wn 0.74 and Wp 1.12 um in every finger, so the output stage equals the kit buf_2's two "
-                           "fingers of the kit inverter's widths and the first stage takes the same, since a row has "
-                           "one width")
+                           "fingers of the kit inverter's widths and the first stage takes the same")
     recipe.nmos = Row(740,  ["n1", "VSS", "X", "VSS"], ["A", "n1", "n1"])
     recipe.pmos = Row(1120, ["n1", "VDD", "X", "VDD"], ["A", "n1", "n1"])
     c0, c2 = recipe.column(0), recipe.column(2)
@@ -330,7 +358,7 @@ def mux2():
                     logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
                            ("or", "X", "pick0", "pick1")],
                     sizing="Wn 0.74 and Wp 1.12 um on every finger; the output inverter equals the kit mux2's, "
-                           "and the template row has one finger width")
+                           "and the inner stages take the same until their own widths are chosen")
     c0, c1, c3, c6 = (recipe.column(index) for index in (0, 1, 3, 6))
 
     # Left end: S pad of the NMOS inverter, Sb pad beside it, and

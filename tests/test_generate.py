@@ -65,9 +65,9 @@ def test_a_rule_entry_with_a_missing_field_fails_and_writes_nothing(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda r: dataclasses.replace(r, nmos=dataclasses.replace(r.nmos, width=t.NMOS_WIDTH_MAX + 5)),
-     "does not fit the template"),
+     "is outside the template's finger limit"),
     (lambda r: dataclasses.replace(r, pmos=dataclasses.replace(r.pmos, width=t.PMOS_WIDTH_MAX + 5)),
-     "does not fit the template"),
+     "is outside the template's finger limit"),
     (lambda r: dataclasses.replace(r, start=t.DEVICE_EDGE - 5),
      "leaves the device area"),
     (lambda r: dataclasses.replace(r, sites=3),

@@ -124,6 +124,24 @@ runs inside sign-off as the benches study_CELL and hand, which record every
 search and edge in build/study, and `make hardening` then writes the tables
 of doc/hardening.rst from those records.
 
+`python3 -m lugs.generate --widths SPEC --out DIR CELL ...` draws width
+variants for the sizing searches, never into build/gds. SPEC is a
+comma-separated list of the items in the following table, with widths in nm.
+
+| item                   | sets                                                 |
+|------------------------|------------------------------------------------------|
+| `nmos=NM`, `pmos=NM`   | the width of every gate of that row that is not named |
+| `nmos.I=NM`, `pmos.I=NM` | the width of gate I of that row, counted from 0 at the left |
+| `WN,WP`                | both row widths, the older form                      |
+
+Between two fingers of unequal width the Activ steps inside their diffusion
+column, Gat.d from the narrower gate, and the column's contacts stay inside
+the narrower finger. The generator refuses a width over the template's
+NMOS_WIDTH_MAX or PMOS_WIDTH_MAX, off the grid, or so narrow that a signal
+column holds fewer than two contacts or a rail column none.
+`lugs.recipes.devices` lists every gate with its kind, index, gate net,
+diffusion nets and width, so that a CDL copy can take a variant's widths.
+
 The project needs the `signoff` command, which judges what the project has
 built and builds nothing. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed

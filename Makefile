@@ -134,10 +134,12 @@ well: cells extract unringed
 	    --out build/kit/signoff --to build/kit
 	$(PYTHON) -m lugs.study.well --workers $(WORKERS)
 
-# Width sweep of lugs_inv_1 (architecture 7), outside CI, with
-# its runs in build/sizing
+# Width search of each logic cell (architecture 7), outside CI,
+# with its runs in build/sizing; CELL names one cell
+CELL ?=
+
 sizing: setup
-	$(PYTHON) -m lugs.study.sizing --workers $(WORKERS)
+	$(PYTHON) -m lugs.study.sizing --workers $(WORKERS) $(CELL)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 # ==============================================================
-#  test_sizing.py  Width choice and width refusal of the sweep
+#  test_sizing.py  Width choice and width refusal of the search
 # ==============================================================
 
 import dataclasses
@@ -12,63 +12,113 @@ import pytest
 
 from lugs import generate
 from lugs.recipes import RECIPES
-from lugs.study import netlist, sizing
+from lugs.study import sizing
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+ROWS    = sizing.read_rows("lugs_nor2_1", os.path.join(ROOT, sizing.LIMITS))
 
-KIT = sizing.Point("kit", 740, 1120, qcrit=25.0, misses=0, delay=60e-12, energy=3.5e-15, leakage=45e-12)
+
+def figures(**change):
+    values = dict(qcrit=20.0, qcrit_misses=0, energy=3.6e-15, leakage=40e-12, delay=60e-12,
+                  qcrit_ratio=1.02, energy_ratio=1.05, leakage_ratio=1.0, delay_ratio=1.1)
+    values.update(change)
+    return sizing.Figures(**values)
 
 
-def point(nmos, pmos, qcrit=26.0, delay=61e-12, energy=3.6e-15, misses=0):
-    return sizing.Point(sizing.label(nmos, pmos), nmos, pmos, qcrit, misses, delay, energy, 44e-12)
+def point(name, slow=None, **change):
+    """A point with the same figures at both corners, or others at the slow corner."""
+    return sizing.Point(name, {"nmos": 740, "pmos": 1120},
+                        {"typ_1p20V_25C": figures(**change), "slow_1p08V_125C": figures(**(slow or change))})
 
 
 # --------------------------------------------------------------
-#  Bounds
+#  Rows of the specification
 # --------------------------------------------------------------
 
-def test_a_charge_just_under_the_kit_is_refused_and_one_equal_to_it_is_chosen():
-    under = point(640, 1100, qcrit=KIT.qcrit * (1 - 1e-6), energy=3.0e-15)
-    equal = point(640, 1120, qcrit=KIT.qcrit, energy=3.2e-15)
-    choice = sizing.choose([under, equal], KIT)
-    assert choice.point is equal and choice.both
+def test_the_binding_rows_are_the_locked_rows_of_the_cell():
+    binding = {row.figure: row for row in ROWS if not row.stretch}
+    assert set(binding) == set(sizing.FIGURES)
+    assert binding["qcrit_ratio"].least == 1.0 and binding["qcrit_misses"].most == 0
+    assert (binding["energy_ratio"].most, binding["leakage_ratio"].most, binding["delay_ratio"].most) == \
+        (1.15, 1.10, 1.5)
+    assert any(row.stretch and row.name == "energy_goal_nor2_1" for row in ROWS)
 
 
-def test_a_delay_just_over_the_bound_is_refused_and_one_on_it_is_chosen():
-    over = point(640, 1120, delay=sizing.SLOWER * KIT.delay * (1 + 1e-6), energy=3.0e-15)
-    on = point(660, 1120, delay=sizing.SLOWER * KIT.delay, energy=3.2e-15)
-    choice = sizing.choose([over, on], KIT)
-    assert choice.point is on and choice.both
+@pytest.mark.parametrize("cell", list(sizing.PLANS))
+def test_every_planned_cell_has_its_rows_in_the_lock(cell):
+    assert {row.figure for row in sizing.read_rows(cell, os.path.join(ROOT, sizing.LIMITS))} >= set(sizing.FIGURES)
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = 1\n",
+                                  "[[spec]]\nname = \"qcrit_ratio_nor2_1\"\nfigure = \"study_nor2_1.qcrit_ratio\"\n"
+                                  "min = 1.0\n"],
+                         ids=["missing", "garbled", "rows missing"])
+def test_missing_garbled_or_incomplete_limits_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_rows("lugs_nor2_1", str(path))
+
+
+# --------------------------------------------------------------
+#  Bounds, each just past its row and just inside it
+# --------------------------------------------------------------
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("qcrit_ratio",   1.0,  1.0 - 1e-6),
+    ("energy_ratio",  1.15, 1.15 + 1e-6),
+    ("leakage_ratio", 1.10, 1.10 + 1e-6),
+    ("delay_ratio",   1.5,  1.5 + 1e-6),
+])
+def test_a_figure_just_past_its_row_is_refused_and_one_on_it_is_chosen(name, inside, past):
+    # the refused point has the lower energy, so only its bound can turn it down
+    refused = point("past", **{"energy_ratio": 1.0, name: past})
+    chosen = point("inside", **{"energy_ratio": 1.1, name: inside})
+    choice = sizing.choose([refused, chosen], ROWS, CORNERS)
+    assert choice.point is chosen and choice.met
+
+
+def test_a_point_that_misses_a_row_at_the_slow_corner_only_is_refused():
+    slow_only = point("slow only", energy_ratio=0.9, slow=dict(leakage_ratio=1.2, energy_ratio=0.9))
+    both = point("both", energy_ratio=1.1)
+    assert sizing.choose([slow_only, both], ROWS, CORNERS).point is both
+    assert sizing.failures(slow_only, ROWS, CORNERS) == ["leakage_ratio_nor2_1 at slow_1p08V_125C"]
+
+
+def test_a_point_with_a_miss_never_meets_the_charge_rows():
+    missed = point("missed", qcrit_misses=1, qcrit_ratio=1.3, energy_ratio=0.9)
+    clean = point("clean", energy_ratio=1.1)
+    assert sizing.choose([missed, clean], ROWS, CORNERS).point is clean
+    assert "qcrit_ratio_nor2_1 at typ_1p20V_25C" in sizing.failures(missed, ROWS, CORNERS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_least_energy_of_unequal_points_is_chosen_in_both_orders(order):
-    low, high = point(640, 1120, energy=3.4e-15), point(740, 1120, energy=3.7e-15)
-    choice = sizing.choose([low, high][::order], KIT)
-    assert choice.point is low
-    assert math.isclose(choice.excess, 3.4 / 3.5 - 1)
+def test_the_least_worst_corner_energy_is_chosen_in_both_orders(order):
+    low = point("low", energy_ratio=1.0, slow=dict(energy_ratio=1.04))
+    high = point("high", energy_ratio=0.98, slow=dict(energy_ratio=1.06))
+    assert sizing.choose([low, high][::order], ROWS, CORNERS).point is low
 
 
-def test_without_both_bounds_the_charge_bound_wins_and_the_excess_is_reported():
-    fast = point(640, 960, qcrit=23.0, delay=50e-12, energy=3.0e-15)
-    slow = point(780, 1440, qcrit=29.0, delay=2 * KIT.delay, energy=4.2e-15)
-    slower = point(780, 1280, qcrit=27.0, delay=2.5 * KIT.delay, energy=4.0e-15)
-    choice = sizing.choose([fast, slow, slower], KIT)
-    assert choice.point is slower and not choice.both
-    assert math.isclose(choice.excess, 4.0 / 3.5 - 1)
-    assert "critical-charge bound wins" in sizing.summary(choice, KIT)
+def test_without_a_point_meeting_every_row_the_charge_rows_win_and_the_misses_are_named():
+    fast = point("fast", qcrit_ratio=0.95, energy_ratio=0.9)
+    costly = point("costly", qcrit_ratio=1.05, energy_ratio=1.2)
+    costlier = point("costlier", qcrit_ratio=1.08, energy_ratio=1.3)
+    choice = sizing.choose([fast, costlier, costly], ROWS, CORNERS)
+    assert choice.point is costly and not choice.met
+    assert choice.failed == ["energy_ratio_nor2_1 at typ_1p20V_25C", "energy_ratio_nor2_1 at slow_1p08V_125C"]
+    assert "critical-charge rows win" in sizing.summary("lugs_nor2_1", sizing.PLANS["lugs_nor2_1"],
+                                                        dataclasses.replace(choice, point=dataclasses.replace(
+                                                            costly, widths={"nmos": 740, "pmos": 1120})),
+                                                        ROWS, CORNERS)
 
 
-def test_no_point_reaching_the_kit_charge_fails():
-    with pytest.raises(sizing.SizingError, match="no width pair reaches"):
-        sizing.choose([point(640, 880, qcrit=22.0), point(640, 960, qcrit=23.0)], KIT)
-
-
-def test_a_point_with_a_miss_never_meets_the_charge_bound():
-    missed = point(640, 1120, qcrit=30.0, energy=3.0e-15, misses=1)
-    clean = point(740, 1120, qcrit=26.0, energy=3.7e-15)
-    assert sizing.choose([missed, clean], KIT).point is clean
-    assert sizing.verdict(missed, KIT) == "1 misses"
+def test_no_point_reaching_the_kit_charge_or_an_empty_search_fails():
+    with pytest.raises(sizing.SizingError, match="no point reaches"):
+        sizing.choose([point("low", qcrit_ratio=0.99)], ROWS, CORNERS)
+    with pytest.raises(sizing.SizingError, match="no point"):
+        sizing.choose([], ROWS, CORNERS)
 
 
 # --------------------------------------------------------------
@@ -76,35 +126,35 @@ def test_a_point_with_a_miss_never_meets_the_charge_bound():
 # --------------------------------------------------------------
 
 @pytest.mark.parametrize("change", [{"delay": None}, {"delay": math.nan}, {"energy": -3.5e-15}, {"energy": 0.0},
-                                    {"qcrit": "25.6"}, {"qcrit": math.inf}, {"misses": -1}, {"misses": None}])
+                                    {"energy_ratio": "1.0"}, {"leakage_ratio": math.inf}, {"qcrit_misses": -1},
+                                    {"qcrit_misses": None}, {"delay_ratio": True}])
 def test_a_missing_or_garbled_figure_fails(change):
-    bad = dataclasses.replace(point(640, 1120), **change)
     with pytest.raises(sizing.SizingError):
-        sizing.choose([point(740, 1120), bad], KIT)
+        sizing.choose([point("good"), point("bad", **change)], ROWS, CORNERS)
 
 
-def test_a_kit_cell_without_a_charge_or_an_empty_sweep_fails():
-    with pytest.raises(sizing.SizingError, match="kit cell has no least critical charge"):
-        sizing.choose([point(740, 1120)], dataclasses.replace(KIT, qcrit=None))
-    with pytest.raises(sizing.SizingError, match="kit cell has no least critical charge"):
-        sizing.choose([point(740, 1120)], dataclasses.replace(KIT, misses=2))
-    with pytest.raises(sizing.SizingError, match="no width pair"):
-        sizing.choose([], KIT)
+def test_a_point_without_a_corner_fails():
+    half = point("half")
+    del half.corners["slow_1p08V_125C"]
+    with pytest.raises(sizing.SizingError, match="no figures at slow_1p08V_125C"):
+        sizing.choose([point("good"), half], ROWS, CORNERS)
 
 
-def test_the_records_of_a_sweep_are_read_back(tmp_path):
-    points = [point(640, 1120, energy=3.4e-15), point(740, 1120)]
-    choice = sizing.choose(points, KIT)
+def test_the_records_of_a_search_are_read_back(tmp_path):
+    points = [point("one", energy_ratio=1.0), point("two")]
+    reference = point("kit", qcrit_ratio=1.0, energy_ratio=1.0, delay_ratio=1.0)
+    reference.widths = {}
+    choice = sizing.choose(points, ROWS, CORNERS)
     path = tmp_path / "sizing.json"
-    sizing.write_records(path, KIT, points, choice, 11.47e-15, "abc1234", 140)
-    reference, read, load, revision = sizing.read_records(path)
-    assert (reference, read, revision) == (KIT, points, "abc1234")
-    assert math.isclose(load, 11.47e-15)
+    sizing.write_records(path, "lugs_nor2_1", reference, points, choice, 12.16e-15, "abc1234", 140)
+    cell, read_reference, read, load, revision = sizing.read_records(path)
+    assert (cell, read_reference, read, revision) == ("lugs_nor2_1", reference, points, "abc1234")
+    assert math.isclose(load, 12.16e-15)
 
 
 @pytest.mark.parametrize("text", [None, "", "{\"kit\": {}}", "not json",
-                                  "{\"kit\": {\"label\": \"kit\"}, \"points\": [], \"load_ff\": 11.47, "
-                                  "\"commit\": \"x\"}"])
+                                  "{\"cell\": \"x\", \"kit\": {\"label\": \"kit\"}, \"points\": [], "
+                                  "\"load_ff\": 11.47, \"commit\": \"x\"}"])
 def test_missing_or_garbled_records_fail(tmp_path, text):
     path = tmp_path / "sizing.json"
     if text is not None:
@@ -114,28 +164,77 @@ def test_missing_or_garbled_records_fail(tmp_path, text):
 
 
 # --------------------------------------------------------------
-#  Widths
+#  Widths and variant schematics
 # --------------------------------------------------------------
 
-@pytest.mark.parametrize("nmos, pmos, message", [
-    (785, 1120, "nmos width 785 nm is outside the template's finger limit of 780 nm"),
-    (740, 1645, "pmos width 1645 nm is outside the template's finger limit of 1640 nm"),
-    (742, 1120, "nmos width 742 nm is off the 5 nm grid"),
-    (0, 1120, "nmos width 0 nm is outside"),
-    (635, 1120, "nmos column 1 (Y) holds 1 contacts"),
-    (740, 705, "pmos column 1 (Y) holds 1 contacts"),
+def read_cdl(cell):
+    with open(os.path.join(ROOT, "cells", f"{cell}.cdl")) as handle:
+        return handle.read()
+
+
+def test_each_plan_point_has_every_gate_of_its_parameters():
+    plan = sizing.PLANS["lugs_mux2_1"]
+    spec = sizing.spec_of(plan, (640, 840, 740, 1000))
+    assert spec == {"nmos.0": 640, "pmos.0": 840, "nmos.1": 740, "nmos.2": 740, "nmos.3": 740, "nmos.4": 740,
+                    "pmos.1": 1000, "pmos.2": 1000, "pmos.3": 1000, "pmos.4": 1000}
+    assert sizing.spec_text({"nmos": 640, "pmos.1": 1000}) == "nmos=640,pmos.1=1000"
+    assert sizing.label({"nmos": 640, "pmos.1": 1000}) == "nmos640_pmos11000"
+
+
+def test_the_variant_schematic_carries_each_gate_width():
+    spec = sizing.spec_of(sizing.PLANS["lugs_mux2_1"], (640, 840, 640, 1000))
+    text = sizing.variant_schematic(read_cdl("lugs_mux2_1"), RECIPES["lugs_mux2_1"], spec)
+    assert "MN0 Sb S VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
+    assert "MP0 Sb S VDD vnw sg13_lv_pmos w=0.84u l=0.13u ng=1" in text
+    assert "MN2 nx A0 n1 vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
+    assert "MP4 p5 Sb VDD vnw sg13_lv_pmos w=1u l=0.13u ng=1" in text
+    assert "MN5 X nx VSS vpw sg13_lv_nmos w=0.74u l=0.13u ng=1" in text
+    assert "MP5 X nx VDD vnw sg13_lv_pmos w=1.12u l=0.13u ng=1" in text
+
+
+def test_the_variant_schematic_of_a_whole_row():
+    text = sizing.variant_schematic(read_cdl("lugs_inv_4"), RECIPES["lugs_inv_4"], {"nmos": 760, "pmos": 1130})
+    assert text.count("w=0.76u") == 4 and text.count("w=1.13u") == 4
+
+
+def test_a_device_that_no_gate_draws_or_a_cdl_without_devices_fails():
+    text = read_cdl("lugs_inv_1").replace("MN0 Y A VSS", "MN0 Y B VSS")
+    with pytest.raises(sizing.SizingError, match="matches no drawn nmos gate"):
+        sizing.variant_schematic(text, RECIPES["lugs_inv_1"], {"nmos": 640})
+    with pytest.raises(sizing.SizingError, match="no sg13_lv_nmos or sg13_lv_pmos"):
+        sizing.variant_schematic(".SUBCKT x A Y VDD VSS\n.ENDS\n", RECIPES["lugs_inv_1"], {})
+
+
+def test_two_gates_that_the_cdl_cannot_tell_apart_at_different_widths_fail():
+    with pytest.raises(sizing.SizingError, match="cannot tell them apart"):
+        sizing.variant_schematic(read_cdl("lugs_inv_4"), RECIPES["lugs_inv_4"], {"nmos.0": 640, "nmos.1": 740})
+
+
+@pytest.mark.parametrize("plan, message", [
+    ((sizing.Parameter("Wn", ("nmos",), (640, 785)),), "nmos width 785 nm"),
+    ((sizing.Parameter("Wn", ("nmos",), (742,)),), "off the 5 nm grid"),
 ])
-def test_widths_the_template_cannot_draw_are_refused_before_any_run(nmos, pmos, message):
-    with pytest.raises(sizing.SizingError, match=message.replace("(", r"\(").replace(")", r"\)")):
-        sizing.check_grid((640, nmos), (1120, pmos))
+def test_widths_the_template_cannot_draw_are_refused_before_any_run(plan, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_plan("lugs_inv_1", plan)
 
 
-def test_the_widest_and_narrowest_fingers_are_drawn():
-    assert sizing.check_grid((640, 780), (710, 1640)) == [(640, 710), (640, 1640), (780, 710), (780, 1640)]
+def test_the_recipe_widths_are_found_among_the_points():
+    plan = sizing.PLANS["lugs_inv_1"]
+    points = [sizing.Point(sizing.label(spec), spec) for spec in sizing.check_plan("lugs_inv_1", plan[:1] + (
+        sizing.Parameter("Wp", ("pmos",), (1120,)),))]
+    own = sizing.recipe_point("lugs_inv_1", plan, points)
+    assert own.widths == {"nmos": RECIPES["lugs_inv_1"].nmos.width, "pmos": RECIPES["lugs_inv_1"].pmos.width}
+
+
+def test_an_unplanned_cell_is_refused():
+    result = subprocess.run([sys.executable, "-m", "lugs.study.sizing", "lugs_tie"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "no search plan for lugs_tie" in result.stderr
 
 
 def test_the_recipe_widths_draw_the_default_cell():
-    recipe = RECIPES[sizing.CELL]
+    recipe = RECIPES["lugs_inv_1"]
     variant = generate.with_widths(recipe, recipe.nmos.width, recipe.pmos.width)
     assert generate.draw(variant).shapes == generate.draw(recipe).shapes
     assert generate.draw(variant).metal == generate.draw(recipe).metal
@@ -154,20 +253,3 @@ def test_a_variant_is_never_written_to_the_default_build():
     result = subprocess.run([sys.executable, "-m", "lugs.generate", "--widths", "740,1120", "lugs_inv_1"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2 and "other than build/gds" in result.stderr
-
-
-def test_the_variant_schematic_carries_both_widths():
-    with open(os.path.join(ROOT, "cells", f"{sizing.CELL}.cdl")) as handle:
-        text = sizing.variant_schematic(handle.read(), 640, 1115)
-    assert "MN0 Y A VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
-    assert "MP0 Y A VDD vnw sg13_lv_pmos w=1.115u l=0.13u ng=1" in text
-    with pytest.raises(sizing.SizingError, match="no sg13_lv_nmos or sg13_lv_pmos"):
-        sizing.variant_schematic(".SUBCKT x A Y VDD VSS\n.ENDS\n", 640, 1120)
-
-
-def test_the_drawn_widths_are_read_from_the_extracted_netlist():
-    cell = netlist.read(os.path.join(ROOT, "tests", "cases", "study", "lugs_nand2_1.spice"), "lugs_nand2_1")
-    assert sizing.drawn_widths(cell) == (740, 1120)
-    nmos_only = netlist.Cell("half", ["A", "Y", "VDD", "VSS"], "X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u")
-    with pytest.raises(sizing.SizingError, match="no NMOS or no PMOS width"):
-        sizing.drawn_widths(nmos_only)

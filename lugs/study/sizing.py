@@ -1,8 +1,9 @@
 # ==============================================================
-#  sizing.py  Width sweep of lugs_inv_1 at the fixed load
+#  sizing.py  Width search of each logic cell at the fixed load
 # ==============================================================
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -10,155 +11,279 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 
 from lugs import generate
-from lugs.char.corners import CORNERS, SEED, model_lines
-from lugs.recipes import RECIPES
+from lugs.char.corners import CI_CORNERS, CORNERS, SEED, model_lines
+from lugs.recipes import RECIPES, devices
 from lugs.study import energy, kit, netlist, search, strike
 from lugs.study.__main__ import commit
 from lugs.study.report import list_table
 
-CELL      = "lugs_inv_1"
-KIT_CELL  = kit.KIT_CELLS[CELL]
-CORNER    = "typ_1p20V_25C"
 CONFIG    = "signoff/lugs.toml"
+LIMITS    = "signoff/lugs.limits.toml"
 SCHEMATIC = "cells"
 OUT       = "build/sizing"
-TABLE     = "doc/hardening/sizing.rst"
-PLOT      = "doc/hardening/sizing.png"
-
-# The NMOS grid spans the template's whole range: under 640 nm the
-# Y column holds one contact, and NMOS_WIDTH_MAX is 780 nm. The PMOS
-# grid is finer near 1120 nm, where the critical-charge bound falls.
-NMOS      = (640, 660, 680, 700, 720, 740, 760, 780)
-PMOS      = (880, 960, 1040, 1080, 1100, 1110, 1115, 1120, 1140, 1160, 1200, 1280, 1440)
-
-SLOWER    = 1.5
+DOCS      = "doc/hardening/sizing"
 
 
 class SizingError(RuntimeError):
     pass
 
 
+# --------------------------------------------------------------
+#  Search plans
+# --------------------------------------------------------------
+# Each parameter sets the width of the gates that it names, in nm:
+# "nmos" or "pmos" is a whole row, "nmos.2" one gate of it. Every
+# other gate keeps the recipe's width. The grids are fixed, so a
+# search is a fixed count of points.
+
+@dataclass(frozen=True)
+class Parameter:
+    name:   str
+    gates:  tuple
+    values: tuple
+
+
+PLANS = {
+    "lugs_inv_1": (
+        Parameter("Wn", ("nmos",), (640, 660, 680, 700, 720, 740, 760, 780)),
+        Parameter("Wp", ("pmos",), (880, 960, 1040, 1080, 1100, 1110, 1115, 1120, 1140, 1160, 1200, 1280, 1440)),
+    ),
+    "lugs_nand2_1": (
+        Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740, 760, 780)),
+        Parameter("Wp", ("pmos",), (960, 1040, 1080, 1120, 1160)),
+    ),
+    "lugs_aoi21_1": (
+        Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740, 760, 780)),
+        Parameter("Wp", ("pmos",), (960, 1040, 1080, 1120, 1160)),
+    ),
+    "lugs_nor2_1": (
+        Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740)),
+        Parameter("Wp", ("pmos",), (960, 1040, 1080, 1120, 1160, 1200)),
+    ),
+    "lugs_oai21_1": (
+        Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740)),
+        Parameter("Wp", ("pmos",), (960, 1000, 1040, 1080, 1120)),
+    ),
+    "lugs_inv_4": (
+        Parameter("Wn", ("nmos",), (720, 740, 760, 780)),
+        Parameter("Wp", ("pmos",), (1120, 1125, 1130, 1140, 1160, 1200)),
+    ),
+    "lugs_buf_2": (
+        Parameter("Wn inner", ("nmos.0",), (640, 700, 740)),
+        Parameter("Wp inner", ("pmos.0",), (840, 960, 1120)),
+    ),
+    "lugs_mux2_1": (
+        Parameter("Wn select", ("nmos.0",), (640, 740)),
+        Parameter("Wp select", ("pmos.0",), (840, 1120)),
+        Parameter("Wn inner", ("nmos.1", "nmos.2", "nmos.3", "nmos.4"), (640, 740)),
+        Parameter("Wp inner", ("pmos.1", "pmos.2", "pmos.3", "pmos.4"), (840, 1000, 1120)),
+    ),
+}
+
+
+def spec_of(plan, values):
+    """Width keys of one point, as generate's --widths takes them."""
+    return {gate: value for parameter, value in zip(plan, values) for gate in parameter.gates}
+
+
+def spec_text(spec):
+    return ",".join(f"{key}={value}" for key, value in spec.items())
+
+
+def label(spec):
+    return "_".join(f"{key.replace('.', '')}{value}" for key, value in spec.items())
+
+
+# --------------------------------------------------------------
+#  Binding rows
+# --------------------------------------------------------------
+# The bounds are the specification's own study rows of the cell,
+# read from the locked limits, so that the search and signoff hold
+# the same figures to the same numbers.
+
+@dataclass(frozen=True)
+class Row:
+    name:    str
+    figure:  str
+    least:   float = None
+    most:    float = None
+    stretch: bool = False
+
+    def met(self, value):
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            return False
+        return (self.least is None or value >= self.least) and (self.most is None or value <= self.most)
+
+
+FIGURES = ("qcrit_ratio", "qcrit_misses", "energy_ratio", "leakage_ratio", "delay_ratio")
+
+
+def read_rows(cell, path=LIMITS):
+    bench = f"study_{cell.removeprefix('lugs_')}"
+    try:
+        with open(path, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the limits {path}: {error}") from None
+    rows = []
+    for spec in specs:
+        owner, _, figure = str(spec.get("figure", "")).partition(".")
+        if owner != bench or figure not in FIGURES:
+            continue
+        rows.append(Row(spec["name"], figure, spec.get("min"), spec.get("max"), bool(spec.get("stretch", False))))
+    binding = {row.figure for row in rows if not row.stretch}
+    missing = [figure for figure in FIGURES if figure not in binding]
+    if missing:
+        raise SizingError(f"{path} holds no binding row of {bench} for {', '.join(missing)}")
+    return rows
+
+
+# --------------------------------------------------------------
+#  Points
+# --------------------------------------------------------------
+
+@dataclass
+class Figures:
+    """One netlist at one corner; charge in fC, energy in J, leakage in W and delay in s."""
+    qcrit:         float = None
+    qcrit_misses:  int = 0
+    energy:        float = None
+    leakage:       float = None
+    delay:         float = None
+    qcrit_ratio:   float = None
+    energy_ratio:  float = None
+    leakage_ratio: float = None
+    delay_ratio:   float = None
+
+
 @dataclass
 class Point:
-    """Figures of one netlist; widths in nm, charge in fC, delay in s, energies in J and leakage in W."""
     label:   str
-    nmos:    int
-    pmos:    int
-    qcrit:   float
-    misses:  int
-    delay:   float
-    energy:  float
-    leakage: float
+    widths:  dict
+    corners: dict = field(default_factory=dict)
 
 
 @dataclass
 class Choice:
     point:  Point
-    both:   bool
-    excess: float
+    met:    bool
+    failed: list
 
 
-# --------------------------------------------------------------
-#  Choice of widths
-# --------------------------------------------------------------
-# A netlist with a miss has an unknown least charge, so it never
-# meets the critical-charge bound, whatever its found searches say.
-
-def checked(point):
-    """The point, or SizingError when a figure is missing or not a positive number."""
-    for name in ("qcrit", "delay", "energy"):
-        value = getattr(point, name)
-        if name == "qcrit" and value is None:
-            continue
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise SizingError(f"{point.label}: {name} is {value!r}, not a positive number")
-    if not isinstance(point.misses, int) or point.misses < 0:
-        raise SizingError(f"{point.label}: miss count is {point.misses!r}")
+def checked(point, corners):
+    """The point, or SizingError when a corner or a figure is missing or garbled."""
+    for corner in corners:
+        figures = point.corners.get(corner)
+        if not isinstance(figures, Figures):
+            raise SizingError(f"{point.label}: no figures at {corner}")
+        for name in ("energy", "leakage", "delay", "energy_ratio", "leakage_ratio", "delay_ratio"):
+            value = getattr(figures, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SizingError(f"{point.label}: {name} at {corner} is {value!r}, not a positive number")
+        if not isinstance(figures.qcrit_misses, int) or isinstance(figures.qcrit_misses, bool) \
+                or figures.qcrit_misses < 0:
+            raise SizingError(f"{point.label}: miss count at {corner} is {figures.qcrit_misses!r}")
     return point
 
 
-def meets_charge(point, reference):
-    return point.qcrit is not None and point.misses == 0 and point.qcrit >= reference.qcrit
+def failures(point, rows, corners):
+    """Binding rows that the point misses, as 'row at corner'."""
+    found = []
+    for row in rows:
+        if row.stretch:
+            continue
+        for corner in corners:
+            value = getattr(point.corners[corner], row.figure)
+            if row.figure == "qcrit_ratio" and point.corners[corner].qcrit_misses:
+                value = None
+            if not row.met(value):
+                found.append(f"{row.name} at {corner}")
+    return found
 
 
-def meets_delay(point, reference):
-    return point.delay <= SLOWER * reference.delay
+def worst_energy(point, corners):
+    return max(point.corners[corner].energy_ratio for corner in corners)
 
 
-def choose(points, reference):
-    """Least energy meeting both bounds, else least energy meeting the charge bound."""
-    checked(reference)
-    if reference.qcrit is None or reference.misses:
-        raise SizingError(f"{reference.label}: the kit cell has no least critical charge to hold the widths to")
-    points = [checked(point) for point in points]
+def choose(points, rows, corners):
+    """Least energy meeting every binding row, else least energy meeting the critical-charge rows."""
     if not points:
-        raise SizingError("the sweep has no width pair")
+        raise SizingError("the search has no point")
+    points = [checked(point, corners) for point in points]
+    charge_rows = [row for row in rows if row.figure in ("qcrit_ratio", "qcrit_misses")]
 
-    charged = [point for point in points if meets_charge(point, reference)]
-    both = [point for point in charged if meets_delay(point, reference)]
-    if both:
-        best = min(both, key=lambda point: (point.energy, point.nmos, point.pmos))
-    elif charged:
-        best = min(charged, key=lambda point: (point.energy, point.nmos, point.pmos))
-    else:
-        raise SizingError(f"no width pair reaches the kit cell's least critical charge of {reference.qcrit:.4g} fC")
-    return Choice(best, bool(both), best.energy / reference.energy - 1)
-
-
-def verdict(point, reference):
-    if point.misses:
-        return f"{point.misses} misses"
-    if point.qcrit is None:
-        return "no charge"
-    charge, delay = meets_charge(point, reference), meets_delay(point, reference)
-    if charge and delay:
-        return "meets both"
-    if charge:
-        return "too slow"
-    if delay:
-        return "charge low"
-    return "neither"
+    met = [point for point in points if not failures(point, rows, corners)]
+    charged = [point for point in points if not failures(point, charge_rows, corners)]
+    pool = met or charged
+    if not pool:
+        raise SizingError("no point reaches the kit cell's least critical charge at every corner")
+    best = min(pool, key=lambda point: (worst_energy(point, corners), point.label))
+    return Choice(best, bool(met), failures(best, rows, corners))
 
 
 # --------------------------------------------------------------
-#  Grid
+#  Variant schematic
 # --------------------------------------------------------------
+# signoff matches each variant to its own CDL, the cell's CDL with
+# each device's width replaced by that of the gate it is drawn as,
+# so that LVS holds every device to the width drawn.
 
-def label(nmos, pmos):
-    return f"wn{nmos}_wp{pmos}"
-
-
-def check_grid(nmos, pmos):
-    """Draw every pair in memory first, so that a width the template refuses stops the sweep before any run."""
-    refused = []
-    for wn in nmos:
-        for wp in pmos:
-            try:
-                generate.build([CELL], widths=(wn, wp))
-            except generate.RecipeError as error:
-                refused.append(str(error))
-    if refused:
-        raise SizingError("; ".join(refused))
-    return [(wn, wp) for wn in nmos for wp in pmos]
+DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\b(.*\bw=)(\S+)(.*)$",
+                    re.IGNORECASE)
+KINDS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
-def widths_of(text):
-    try:
-        return tuple(int(word) for word in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole nm") from None
+def variant(recipe, spec):
+    if not spec:
+        return recipe
+    widths = generate.parse_widths(spec_text(spec))
+    return generate.with_widths(recipe, widths.nmos, widths.pmos, widths.gates)
+
+
+def gate_widths(recipe, spec):
+    """Width of every drawn gate by (kind, gate net, its two diffusion nets)."""
+    found = {}
+    for device in devices(variant(recipe, spec)):
+        key = (device.kind, device.gate, frozenset((device.left, device.right)))
+        if found.setdefault(key, device.width) != device.width:
+            raise SizingError(f"{recipe.name}: two {device.kind} gates on {device.gate} between "
+                              f"{' and '.join(sorted(key[2]))} are drawn at different widths, so the CDL cannot "
+                              "tell them apart")
+    return found
+
+
+def variant_schematic(text, recipe, spec):
+    """CDL text with every device at the width of the gate that draws it."""
+    widths = gate_widths(recipe, spec)
+    lines, count = [], 0
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            kind = KINDS[match.group(6).lower()]
+            key = (kind, match.group(3), frozenset((match.group(2), match.group(4))))
+            if key not in widths:
+                raise SizingError(f"{recipe.name}: CDL device {match.group(1)} matches no drawn {kind} gate")
+            line = f"{line[:match.start(8)]}{widths[key] / 1000:g}u{match.group(9)}"
+            count += 1
+        lines.append(line)
+    if not count:
+        raise SizingError(f"{recipe.name}: the CDL has no sg13_lv_nmos or sg13_lv_pmos device with a width")
+    return "\n".join(lines) + "\n"
 
 
 # --------------------------------------------------------------
 #  Runs
 # --------------------------------------------------------------
-# Every variant has its own folder with its GDS, signoff logs,
-# netlist and ngspice runs. The header holds the same lines as
-# signoff's header of the corner.
+# Every variant has its own folder with its GDS, CDL, signoff logs,
+# netlist and ngspice runs. signoff extract and the generator keep
+# more than one core busy unless OpenMP is held to one thread.
 
 def write_header(folder, corner):
     path = os.path.join(folder, f"header_{corner.name}.spice")
@@ -169,9 +294,6 @@ def write_header(folder, corner):
     return os.path.abspath(path)
 
 
-# signoff extract and the generator each keep more than one core
-# busy unless OpenMP is held to one thread, which takes no longer.
-
 def command(arguments, folder, what):
     result = subprocess.run(arguments, capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     with open(os.path.join(folder, f"{what}.log"), "w") as handle:
@@ -179,41 +301,6 @@ def command(arguments, folder, what):
     if result.returncode:
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
         raise SizingError(f"{what} in {folder} failed: {' '.join(tail)}")
-
-
-# signoff matches each variant to its own CDL, the cell's CDL with
-# every NMOS and PMOS width replaced, so LVS still holds each device
-# to 1 % of the width drawn.
-
-DEVICE = re.compile(r"^(M\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos)\b.*\bw=)(\S+)(.*)$", re.IGNORECASE)
-
-
-def variant_schematic(text, nmos, pmos):
-    """CDL text with every NMOS at nmos and every PMOS at pmos nm."""
-    lines, count = [], 0
-    for line in text.splitlines():
-        match = DEVICE.match(line)
-        if match:
-            width = nmos if match.group(2).lower() == "sg13_lv_nmos" else pmos
-            line = f"{match.group(1)}{width / 1000:g}u{match.group(4)}"
-            count += 1
-        lines.append(line)
-    if not count:
-        raise SizingError("the cell's CDL has no sg13_lv_nmos or sg13_lv_pmos device with a width")
-    return "\n".join(lines) + "\n"
-
-
-def write_schematic(folder, nmos, pmos):
-    source = os.path.join(SCHEMATIC, f"{CELL}.cdl")
-    try:
-        with open(source) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SizingError(f"cannot read {source}: {error}") from None
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, f"{CELL}.cdl"), "w") as handle:
-        handle.write(variant_schematic(text, nmos, pmos))
-    return folder
 
 
 def extract(cell, folder, gds=None, schematic=None):
@@ -225,80 +312,92 @@ def extract(cell, folder, gds=None, schematic=None):
     return os.path.join(folder, "extracted", f"{cell}.spice")
 
 
-WIDTH = re.compile(r"\bw=([0-9.]+)u\b", re.IGNORECASE)
+def check_plan(cell, plan):
+    """Draw every point in memory first, so that a width the template refuses stops the search before any run."""
+    refused, specs = [], []
+    for values in itertools.product(*(parameter.values for parameter in plan)):
+        spec = spec_of(plan, values)
+        try:
+            generate.build([cell], widths=generate.parse_widths(spec_text(spec)))
+        except generate.RecipeError as error:
+            refused.append(str(error))
+        specs.append(spec)
+    if refused:
+        raise SizingError("; ".join(refused))
+    return specs
 
 
-def drawn_widths(cell):
-    """Widest NMOS and PMOS finger of an extracted netlist, in nm."""
-    found = {}
-    for line in cell.text.splitlines():
-        words = line.split()
-        model = next((word for word in words if word in netlist.MODELS), None)
-        width = WIDTH.search(line)
-        if words and words[0][0] in "Xx" and model and width:
-            kind = netlist.MODELS[model]
-            found[kind] = max(found.get(kind, 0), round(float(width.group(1)) * 1000))
-    if set(found) != {"n", "p"}:
-        raise SizingError(f"{cell.name}: the netlist has no NMOS or no PMOS width")
-    return found["n"], found["p"]
-
-
-def measure(point_label, widths, target, folder, header, vdd):
-    nodes = strike.study(target, header, vdd, os.path.join(folder, "strike"), workers=1)
+def measure(target, corner, header, folder, reference=None):
+    """Figures of one netlist at one corner, with its ratios to the kit cell's measured result."""
+    vdd = CORNERS[corner].vdd
+    nodes = strike.study(target, header, vdd, os.path.join(folder, corner, "strike"), workers=1)
     searches = {(node.name, state, sense): result
                 for node in nodes for (state, sense), result in node.strikes.items()}
     least = search.least(searches)
-    misses = [(key, result.reason) for key, result in searches.items() if result.miss]
-    for (name, state, sense), reason in misses:
-        print(f"miss {point_label} node {name} state {strike.label(state)} {sense}-strike: {reason}",
-              file=sys.stderr)
-
-    result = energy.measure(target, header, vdd, os.path.join(folder, "energy"), workers=1)
+    misses = [key for key, result in searches.items() if result.miss]
+    result = energy.measure(target, header, vdd, os.path.join(folder, corner, "energy"), workers=1)
     if not result.arcs or not result.leakage:
-        raise SizingError(f"{point_label}: the energy bench gave no arc or no leakage")
-    delay = max(max(arc.rise.delay, arc.fall.delay) for arc in result.arcs)
-    cycle = sum(arc.rise.energy + arc.fall.energy for arc in result.arcs) / len(result.arcs)
-    leakage = sum(result.leakage.values()) / len(result.leakage)
+        raise SizingError(f"{target.label} at {corner}: the energy bench gave no arc or no leakage")
+    slowest = energy.slowest(result)
+    figures = Figures(least[1].charge if least else None, len(misses), slowest.cycle, result.mean_leakage,
+                      slowest.slowest)
+    if reference is None:
+        figures.qcrit_ratio = figures.energy_ratio = figures.leakage_ratio = figures.delay_ratio = 1.0
+    else:
+        own, theirs = reference
+        figures.qcrit_ratio = figures.qcrit / theirs.qcrit if figures.qcrit and theirs.qcrit else None
+        figures.energy_ratio = energy.energy_ratio(result, own)[0]
+        figures.leakage_ratio = energy.leakage_ratio(result, own)
+        figures.delay_ratio = energy.delay_ratio(result, own)[0]
+    return figures, result
 
-    point = Point(point_label, *widths, least[1].charge if least else None, len(misses), delay, cycle, leakage)
+
+def kit_run(cell, root, headers):
+    folder = os.path.join(root, "kit")
+    os.makedirs(folder, exist_ok=True)
+    name = kit.KIT_CELLS[cell]
+    found = kit.read_cell(name)
+    path = extract(name, folder)
+    target = strike.Target("kit", netlist.read(path, name), found.inputs, found.outputs, path, found.load)
+    point, results = Point("kit", {}), {}
+    for corner, header in headers.items():
+        point.corners[corner], results[corner] = measure(target, corner, header, folder)
+    return point, results, found.load
+
+
+def variant_run(cell, root, spec, load, headers, kit_results, kit_point):
+    point = Point(label(spec), spec)
+    folder = os.path.join(root, point.label)
+    os.makedirs(os.path.join(folder, "cdl"), exist_ok=True)
+    gds = os.path.join(folder, "gds")
+    command([sys.executable, "-m", "lugs.generate", "--widths", spec_text(spec), "--out", gds, cell],
+            folder, "generate")
+    source = os.path.join(SCHEMATIC, f"{cell}.cdl")
+    try:
+        with open(source) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SizingError(f"cannot read {source}: {error}") from None
+    with open(os.path.join(folder, "cdl", f"{cell}.cdl"), "w") as handle:
+        handle.write(variant_schematic(text, RECIPES[cell], spec))
+    path = extract(cell, folder, gds, os.path.join(folder, "cdl"))
+    recipe = RECIPES[cell]
+    target = strike.Target(point.label, netlist.read(path, cell), recipe.inputs, recipe.outputs, path, load)
+    for corner, header in headers.items():
+        point.corners[corner], _ = measure(target, corner, header, folder,
+                                           (kit_results[corner], kit_point.corners[corner]))
     with open(os.path.join(folder, "point.json"), "w") as handle:
         json.dump(asdict(point), handle, indent=1)
     return point
 
 
-def kit_run(root):
-    folder = os.path.join(root, "kit")
-    os.makedirs(folder, exist_ok=True)
-    cell = kit.read_cell(KIT_CELL)
-    path = extract(KIT_CELL, folder)
-    target = strike.Target("kit", netlist.read(path, KIT_CELL), cell.inputs, cell.outputs, path, cell.load)
-    return "kit", drawn_widths(target.cell), target, folder
-
-
-def variant_run(root, widths, load):
-    point_label = label(*widths)
-    folder = os.path.join(root, point_label)
-    os.makedirs(folder, exist_ok=True)
-    gds = os.path.join(folder, "gds")
-    command([sys.executable, "-m", "lugs.generate", "--widths", f"{widths[0]},{widths[1]}", "--out", gds, CELL],
-            folder, "generate")
-    schematic = write_schematic(os.path.join(folder, "cdl"), *widths)
-    path = extract(CELL, folder, gds, schematic)
-    recipe = RECIPES[CELL]
-    target = strike.Target(point_label, netlist.read(path, CELL), recipe.inputs, recipe.outputs, path, load)
-    if drawn_widths(target.cell) != widths:
-        raise SizingError(f"{point_label}: the extracted netlist has widths {drawn_widths(target.cell)} nm")
-    return point_label, widths, target, folder
-
-
-def sweep(pairs, root, workers):
+def search_cell(cell, specs, root, workers, corners=CI_CORNERS):
     os.makedirs(root, exist_ok=True)
-    corner = CORNERS[CORNER]
-    header = write_header(root, corner)
-    run = kit_run(root)
-    reference, load = measure(*run, header, corner.vdd), run[2].load
+    headers = {corner: write_header(root, CORNERS[corner]) for corner in corners}
+    reference, kit_results, load = kit_run(cell, root, headers)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        points = list(pool.map(lambda widths: measure(*variant_run(root, widths, load), header, corner.vdd), pairs))
+        points = list(pool.map(lambda spec: variant_run(cell, root, spec, load, headers, kit_results, reference),
+                               specs))
     return reference, points, load
 
 
@@ -306,151 +405,218 @@ def sweep(pairs, root, workers):
 #  Records
 # --------------------------------------------------------------
 
-def write_records(path, reference, points, choice, load, revision, elapsed):
+def write_records(path, cell, reference, points, choice, load, revision, elapsed):
     with open(path, "w") as handle:
-        json.dump({"cell": CELL, "corner": CORNER, "load_ff": load * 1e15, "commit": revision,
+        json.dump({"cell": cell, "load_ff": load * 1e15, "commit": revision,
                    "kit": asdict(reference), "points": [asdict(point) for point in points],
-                   "chosen": choice.point.label, "both": choice.both, "excess": choice.excess,
-                   "seconds": round(elapsed)}, handle, indent=1)
+                   "chosen": choice.point.label, "seconds": round(elapsed)}, handle, indent=1)
+
+
+def read_point(data):
+    return Point(str(data["label"]), {str(key): int(value) for key, value in data["widths"].items()},
+                 {str(corner): Figures(**figures) for corner, figures in data["corners"].items()})
 
 
 def read_records(path):
-    """Kit point, sweep points, load in farads and commit of an earlier sweep."""
+    """Cell, kit point, points, load in farads and commit of an earlier search."""
     try:
         with open(path) as handle:
             data = json.load(handle)
-        reference = Point(**data["kit"])
-        points = [Point(**point) for point in data["points"]]
+        reference = read_point(data["kit"])
+        points = [read_point(point) for point in data["points"]]
         load = float(data["load_ff"]) * 1e-15
-        revision = str(data["commit"])
+        revision, cell = str(data["commit"]), str(data["cell"])
     except OSError as error:
-        raise SizingError(f"cannot read the sweep records {path}: {error}") from None
-    except (ValueError, KeyError, TypeError) as error:
-        raise SizingError(f"the sweep records {path} are garbled: {error!r}") from None
-    return reference, points, load, revision
+        raise SizingError(f"cannot read the search records {path}: {error}") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SizingError(f"the search records {path} are garbled: {error!r}") from None
+    return cell, reference, points, load, revision
 
 
 # --------------------------------------------------------------
 #  Table and plot
 # --------------------------------------------------------------
 
-def row(point, reference):
-    charge = "none" if point.qcrit is None else f"{point.qcrit:.2f}"
-    ratio = "none" if point.qcrit is None else f"{point.qcrit / reference.qcrit:.3f}"
-    return [f"{point.nmos / 1000:.3f}", f"{point.pmos / 1000:.3f}", charge, ratio,
-            f"{point.delay * 1e12:.2f}", f"{point.delay / reference.delay:.3f}",
-            f"{point.energy * 1e15:.3f}", f"{point.energy / reference.energy:.3f}"]
+def width_text(point, plan):
+    return [f"{point.widths[parameter.gates[0]] / 1000:.3f}" if point.widths else "kit" for parameter in plan]
 
 
-COLUMNS = ["Wn (um)", "Wp (um)", "Qcrit (fC)", "to kit", "delay (ps)", "to kit", "energy (fJ)", "to kit"]
+def figure_text(point, corners):
+    values = []
+    for corner in corners:
+        figures = point.corners[corner]
+        values += ["none" if figures.qcrit_ratio is None else f"{figures.qcrit_ratio:.4f}",
+                   f"{figures.energy_ratio:.3f}", f"{figures.leakage_ratio:.3f}", f"{figures.delay_ratio:.3f}"]
+    return values
 
 
-def text_table(reference, points, choice):
-    lines = [" ".join(f"{name:>11}" for name in COLUMNS + ["verdict"])]
+def columns(plan, corners):
+    names = [f"{parameter.name} (um)" for parameter in plan]
+    for corner in corners:
+        short = corner.split("_")[0]
+        names += [f"Qcrit {short}", f"energy {short}", f"leakage {short}", f"delay {short}"]
+    return names
+
+
+def recipe_point(cell, plan, points):
+    own = {(device.kind, device.index): device.width for device in devices(RECIPES[cell])}
+    drawn = {}
+    for parameter in plan:
+        for gate in parameter.gates:
+            kind, _, index = gate.partition(".")
+            widths = {value for (name, number), value in own.items()
+                      if name == kind and (not index or number == int(index))}
+            if len(widths) != 1:
+                return None
+            drawn[gate] = widths.pop()
+    return next((point for point in points if point.widths == drawn), None)
+
+
+def text_table(plan, reference, points, choice, rows, corners):
+    lines = [" ".join(f"{name:>16}" for name in columns(plan, corners) + ["verdict"])]
     for point in [reference] + points:
-        mark = "chosen" if point is choice.point else verdict(point, reference)
         if point is reference:
             mark = "kit cell"
-        lines.append(" ".join(f"{value:>11}" for value in row(point, reference)) + f" {mark}")
+        elif point is choice.point:
+            mark = "chosen"
+        else:
+            missed = failures(point, rows, corners)
+            mark = "meets every row" if not missed else f"misses {', '.join(missed)}"
+        lines.append(" ".join(f"{value:>16}" for value in width_text(point, plan) + figure_text(point, corners))
+                     + f" {mark}")
     return lines
 
 
-def summary(choice, reference):
-    point = choice.point
-    text = (f"The chosen widths are Wn {point.nmos / 1000:g} um and Wp {point.pmos / 1000:g} um, with "
-            f"{point.energy / reference.energy:.3f} times the kit inverter's energy per cycle.")
-    if not choice.both:
-        text += (f" No width pair meets both bounds, so the critical-charge bound wins at an energy excess of "
-                 f"{choice.excess * 100:.1f} % over the kit inverter.")
+def summary(cell, plan, choice, rows, corners):
+    widths = " and ".join(f"{parameter.name} {choice.point.widths[parameter.gates[0]] / 1000:g} um"
+                          for parameter in plan)
+    energy_text = ", ".join(f"{choice.point.corners[corner].energy_ratio:.3f} at {corner}" for corner in corners)
+    text = f"The chosen widths of {cell} are {widths}, with an energy ratio of {energy_text}."
+    if not choice.met:
+        text += (" No point meets every binding row, so the critical-charge rows win and the chosen point "
+                 f"misses {', '.join(choice.failed)}.")
+    goals = [row for row in rows if row.stretch and row.figure == "energy_ratio"]
+    for goal in goals:
+        reached = all(goal.met(choice.point.corners[corner].energy_ratio) for corner in corners)
+        text += f" The stretch row {goal.name} is {'met' if reached else 'not met'}."
     return text
 
 
-def rst_table(reference, points, choice, load, revision):
-    current = next((point for point in points
-                    if (point.nmos, point.pmos) == (RECIPES[CELL].nmos.width, RECIPES[CELL].pmos.width)), None)
-    shown = [("kit inverter", reference), ("recipe widths", current), ("chosen", choice.point)]
-    rows = [[name, *row(point, reference)] for name, point in shown if point is not None]
+def rst_table(cell, plan, reference, points, choice, rows, corners, load, revision):
+    shown = [("kit cell", reference), ("recipe widths", recipe_point(cell, plan, points)),
+             ("chosen", choice.point)]
+    table = [[name, *width_text(point, plan), *figure_text(point, corners)] for name, point in shown
+             if point is not None]
+    count = len(plan) + 4 * len(corners)
     lines = [".. ==============================================================",
-             "..  sizing.rst  Generated by python3 -m lugs.study.sizing",
+             f"..  {cell}.rst  Generated by python3 -m lugs.study.sizing",
              ".. ==============================================================",
              "",
-             f"The figures below come from ``make sizing`` at commit {revision}, at {CORNER} with a load of "
-             f"{load * 1e15:.2f} fF, over {len(points)} width pairs of {CELL}. "
-             "The delay is that of the slowest output edge and the energy is per output cycle.",
+             f"The figures below come from ``make sizing CELL={cell}`` at commit {revision}, over {len(points)} "
+             f"points at {' and '.join(corners)} with a load of {load * 1e15:.2f} fF. Each figure is the ratio "
+             f"to {kit.KIT_CELLS[cell]} that the study row of the same name holds.",
              "",
-             "The kit inverter, the recipe's widths and the chosen widths are given in the following table.",
+             "The kit cell, the recipe's widths and the chosen widths are given in the following table.",
              ""]
-    lines += list_table(["netlist", *COLUMNS], rows, [16, 8, 8, 10, 8, 10, 8, 10, 8])
-    lines += ["", summary(choice, reference), ""]
+    lines += list_table(["netlist", *columns(plan, corners)], table, [14] + [8] * count)
+    lines += ["", summary(cell, plan, choice, rows, corners), ""]
     return "\n".join(lines)
 
 
-def plot(reference, points, choice, path, load):
+def plot(cell, reference, points, choice, rows, corners, path, load):
     # Agg is chosen before pyplot loads, so that no display is needed
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    panels = [("qcrit", 1, "least critical charge (fC)", reference.qcrit, "kit, the least allowed"),
-              ("delay", 1e12, "delay of the slowest edge (ps)", SLOWER * reference.delay, f"{SLOWER:g} x kit"),
-              ("energy", 1e15, "energy per cycle (fJ)", reference.energy, "kit")]
-    figure, axes = pyplot.subplots(1, 3, figsize=(13, 4.2), layout="constrained")
-    for axis, (name, scale, title, bound, bound_label) in zip(axes, panels):
-        for nmos in sorted({point.nmos for point in points}):
-            row_points = sorted((point for point in points if point.nmos == nmos), key=lambda point: point.pmos)
-            shown = [(point.pmos / 1000, getattr(point, name) * scale) for point in row_points
-                     if getattr(point, name) is not None]
+    bound = {row.figure: row for row in rows if not row.stretch}
+    goal = next((row for row in rows if row.stretch and row.figure == "energy_ratio"), None)
+    figure, axes = pyplot.subplots(1, len(corners), figsize=(6.5 * len(corners), 4.5), layout="constrained")
+    for axis, corner in zip(list(axes) if len(corners) > 1 else [axes], corners):
+        for met in (True, False):
+            shown = [(point.corners[corner].qcrit_ratio, point.corners[corner].energy_ratio) for point in points
+                     if point.corners[corner].qcrit_ratio is not None
+                     and (not failures(point, rows, corners)) == met]
             if shown:
-                axis.plot(*zip(*shown), marker="o", label=f"Wn {nmos / 1000:.2f} um")
-        axis.axhline(bound * scale, color="black", linestyle="--", linewidth=1, label=bound_label)
-        axis.plot(choice.point.pmos / 1000, getattr(choice.point, name) * scale, marker="*", markersize=16,
-                  color="red", linestyle="none", label="chosen")
-        axis.set_xlabel("Wp (um)")
-        axis.set_title(title)
+                axis.plot(*zip(*shown), marker="o", linestyle="none", alpha=0.7,
+                          label="meets every row" if met else "misses a row")
+        axis.axvline(bound["qcrit_ratio"].least, color="black", linestyle="--", linewidth=1, label="critical charge")
+        axis.axhline(bound["energy_ratio"].most, color="black", linestyle=":", linewidth=1, label="energy row")
+        if goal:
+            axis.axhline(goal.most, color="grey", linestyle="-.", linewidth=1, label="energy goal")
+        chosen = choice.point.corners[corner]
+        axis.plot(chosen.qcrit_ratio, chosen.energy_ratio, marker="*", markersize=16, color="red",
+                  linestyle="none", label="chosen")
+        axis.set_xlabel(f"least critical charge against {kit.KIT_CELLS[cell]}")
+        axis.set_ylabel("energy per cycle against the kit cell")
+        axis.set_title(corner)
         axis.grid(True, linewidth=0.5)
         axis.legend(fontsize=7)
-    figure.suptitle(f"{CELL} at {CORNER}, load {load * 1e15:.2f} fF")
+    figure.suptitle(f"{cell}, {len(points)} points, load {load * 1e15:.2f} fF")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    figure.savefig(path, dpi=80, metadata={"Software": None})
     pyplot.close(figure)
+
+
+# --------------------------------------------------------------
+#  Command
+# --------------------------------------------------------------
+
+def run_cell(cell, args):
+    plan = PLANS[cell]
+    rows = read_rows(cell)
+    start = time.monotonic()
+    folder = os.path.join(args.out, cell)
+    if args.records:
+        recorded, reference, points, load, revision = read_records(args.records)
+        if recorded != cell:
+            raise SizingError(f"{args.records} holds the search of {recorded}, not {cell}")
+    else:
+        revision = commit()
+        reference, points, load = search_cell(cell, check_plan(cell, plan), folder, args.workers)
+    corners = list(reference.corners)
+    choice = choose(points, rows, corners)
+    elapsed = time.monotonic() - start
+
+    lines = text_table(plan, reference, points, choice, rows, corners)
+    if not args.records:
+        with open(os.path.join(folder, "sizing.txt"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        write_records(os.path.join(folder, "sizing.json"), cell, reference, points, choice, load, revision, elapsed)
+    os.makedirs(args.docs, exist_ok=True)
+    table, picture = os.path.join(args.docs, f"{cell}.rst"), os.path.join(args.docs, f"{cell}.png")
+    with open(table, "w") as handle:
+        handle.write(rst_table(cell, plan, reference, points, choice, rows, corners, load, revision))
+    plot(cell, reference, points, choice, rows, corners, picture, load)
+    print("\n".join(lines))
+    print(f"sizing: {summary(cell, plan, choice, rows, corners)}")
+    source = args.records or f"{len(points)} points in {elapsed:.0f} s"
+    print(f"sizing: {cell}, {source}, wrote {table} and {picture}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lugs.study.sizing")
-    parser.add_argument("--nmos", type=widths_of, default=NMOS, help="NMOS widths in nm, comma separated")
-    parser.add_argument("--pmos", type=widths_of, default=PMOS, help="PMOS widths in nm, comma separated")
+    parser.add_argument("cells", nargs="*", help=f"cells to search (default: {', '.join(PLANS)})")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default=OUT)
-    parser.add_argument("--table", default=TABLE)
-    parser.add_argument("--plot", default=PLOT)
-    parser.add_argument("--records", help="choose, tabulate and plot from the sizing.json of an earlier sweep")
+    parser.add_argument("--docs", default=DOCS)
+    parser.add_argument("--records", help="choose, tabulate and plot from the sizing.json of an earlier search")
     args = parser.parse_args(argv)
-
-    start = time.monotonic()
+    unknown = [cell for cell in args.cells if cell not in PLANS]
+    if unknown:
+        print(f"sizing: no search plan for {', '.join(unknown)}; planned cells: {', '.join(PLANS)}", file=sys.stderr)
+        return 2
+    cells = args.cells or list(PLANS)
+    if args.records and len(cells) != 1:
+        print("sizing: --records reads the search of one cell, so name that cell", file=sys.stderr)
+        return 2
     try:
-        if args.records:
-            reference, points, load, revision = read_records(args.records)
-        else:
-            revision = commit()
-            reference, points, load = sweep(check_grid(args.nmos, args.pmos), args.out, args.workers)
-        choice = choose(points, reference)
-    except (SizingError, kit.KitError, netlist.NetlistError, strike.StrikeError, energy.EnergyError) as error:
+        for cell in cells:
+            run_cell(cell, args)
+    except (SizingError, generate.RecipeError, kit.KitError, netlist.NetlistError, strike.StrikeError,
+            energy.EnergyError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    elapsed = time.monotonic() - start
-
-    lines = text_table(reference, points, choice)
-    if not args.records:
-        with open(os.path.join(args.out, "sizing.txt"), "w") as handle:
-            handle.write("\n".join(lines) + "\n")
-        write_records(os.path.join(args.out, "sizing.json"), reference, points, choice, load, revision, elapsed)
-    with open(args.table, "w") as handle:
-        handle.write(rst_table(reference, points, choice, load, revision))
-    plot(reference, points, choice, args.plot, load)
-    print("\n".join(lines))
-    print(f"sizing: {summary(choice, reference)}")
-    source = args.records or f"{len(points)} width pairs in {elapsed:.0f} s"
-    print(f"sizing: {source}, wrote {args.table} and {args.plot}")
     return 0
 
 

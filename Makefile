@@ -9,6 +9,7 @@ CONFIG  := signoff/lugs.toml
 DRAWN    = $(shell $(PYTHON) -c "from lugs.recipes import RECIPES; print(*RECIPES)")
 UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1 lugs_nor2_1 lugs_oai21_1 lugs_inv_4 lugs_buf_2 \
             lugs_mux2_1
+KIT      = $(shell $(PYTHON) -c "from lugs.study.kit import KIT_CELLS; print(*KIT_CELLS.values())")
 
 .PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed antenna gatesim vectors probes signoff hardening well sizing test clean
 
@@ -130,8 +131,7 @@ hardening: setup
 
 # Well-lift model at every end of its constants' ranges
 well: cells extract unringed
-	signoff extract $(CONFIG) sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 -j $(WORKERS) \
-	    --out build/kit/signoff --to build/kit
+	signoff extract $(CONFIG) $(KIT) -j $(WORKERS) --out build/kit/signoff --to build/kit
 	$(PYTHON) -m lugs.study.well --workers $(WORKERS)
 
 # Width sweep of lugs_inv_1 (architecture 7), outside CI, with

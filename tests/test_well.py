@@ -215,6 +215,29 @@ def test_an_onset_just_inside_and_just_past_each_end_of_the_range(tmp_path, edge
 
 
 # --------------------------------------------------------------
+#  Command
+# --------------------------------------------------------------
+# well_lift is replaced by a stand-in that fails at the named
+# range ends, so that the command's own handling is all that runs.
+
+@pytest.mark.parametrize("failing, code", [((), 0), ((2000.0,), 1), ((500.0, 2000.0), 1)])
+def test_a_failed_range_end_fails_the_cell_while_the_other_ends_still_run(tmp_path, monkeypatch, capsys,
+                                                                         failing, code):
+    def stand_in(cell, gds, netlists, header, vdd, folder, constants=well.NOMINAL, workers=1):
+        if constants.nwell_sheet in failing:
+            raise well.WellError("ngspice reported 'Warning: singular matrix'")
+        return well.WellLift(cell, {}, {"well_lift_ratio": 2.0})
+
+    monkeypatch.setattr(well, "well_lift", stand_in)
+    assert well.main(["lugs_inv_1", "--out", str(tmp_path)]) == code
+    out, err = capsys.readouterr()
+    ends = [line for line in out.splitlines() if line.startswith("  at ")]
+    assert len(ends) == len(well.range_ends())
+    assert sum(line.endswith("no figure, failed") for line in ends) == len(failing)
+    assert err.count("singular matrix") == len(failing)
+
+
+# --------------------------------------------------------------
 #  Built inverter
 # --------------------------------------------------------------
 

@@ -654,10 +654,19 @@ def main(argv=None):
             for found in result.lifted.values():
                 print("\n".join(body_lines(found)))
             nominal = time.monotonic() - started
+
+            # A failed end leaves the cell failed, but the other ends still run and print.
             for name, value, constants in range_ends():
-                end = well_lift(cell, gds, netlists, header, corner.vdd,
-                                os.path.join(folder, cell, f"{name}_{value:g}"), constants, args.workers)
-                print(f"  at {name} {value:g} {SOURCES[name][0]}: " + ", ".join(end.lines()))
+                shown = f"at {name} {value:g} {SOURCES[name][0]}"
+                try:
+                    end = well_lift(cell, gds, netlists, header, corner.vdd,
+                                    os.path.join(folder, cell, f"{name}_{value:g}"), constants, args.workers)
+                except WellError as error:
+                    print(f"  {shown}: no figure, failed")
+                    print(f"well: {cell} {shown}: {error}", file=sys.stderr)
+                    failed = True
+                    continue
+                print(f"  {shown}: " + ", ".join(end.lines()))
             if result.figures["well_lift_ratio"] is None:
                 failed = True
             print(f"  run time {nominal:.1f} s nominal, {time.monotonic() - started:.1f} s with the range ends")

@@ -9,11 +9,12 @@ from lugs import template as t
 DBU = 0.001
 
 
-def nmos_case(path, ptaps, contacts=(), implant=True, ntap=False):
+def nmos_case(path, ptaps, contacts=(), implant=True, ntap=False, islands=()):
     """One NMOS between VSS and Y with its gate on A, and the given ptap strips.
 
     contacts are Cont boxes for the strips; implant puts pSD over each
-    strip, and ntap adds an ntap strip in NWell far above the device.
+    strip, ntap adds an ntap strip in NWell far above the device, and
+    islands are bare Activ boxes without implant or gate.
     """
     layout = db.Layout()
     layout.dbu = DBU
@@ -38,5 +39,7 @@ def nmos_case(path, ptaps, contacts=(), implant=True, ntap=False):
             put("pSD", (strip[0] - 30, strip[1] - 30, strip[2] + 30, strip[3] + 30))
     for contact in contacts:
         put("Cont", contact)
+    for island in islands:
+        put("Activ", island)
     layout.write(str(path))
     return str(path)

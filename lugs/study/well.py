@@ -95,18 +95,16 @@ def range_ends():
 #  Devices on the GDS
 # --------------------------------------------------------------
 # Each device's footprint is the box of its gate and its source
-# and drain Activ. The well between it and a tap is a rectangle:
-# its length is the gap to the tap and its width the length over
-# which the footprint faces the tap. Taps are split into strips
-# both ways, so that a whole rail, mid or side strip can face a
-# device.
+# and drain Activ. Every tap strip that faces the footprint ties
+# the body to its rail through a rectangle of well, whose length
+# is the gap to the strip and whose width is the length over which
+# they face. The ties are in parallel. Taps are split into rows for
+# the strips above and below a device and into columns for those
+# beside it, so that each edge of tap Activ faces a device once.
 
 @dataclass
-class Body:
-    kind:    str
-    gate:    str
-    ends:    tuple
-    box:     db.Box
+class Tie:
+    side:    str
     gap:     float = 0.0
     facing:  float = 0.0
     path:    float = 0.0
@@ -118,6 +116,25 @@ class Body:
     @property
     def resistance(self):
         return self.well + self.tap + self.contact
+
+
+@dataclass
+class Body:
+    kind:  str
+    gate:  str
+    ends:  tuple
+    box:   db.Box
+    ties:  list = field(default_factory=list)
+
+    @property
+    def resistance(self):
+        return parallel([tie.resistance for tie in self.ties])
+
+
+def parallel(resistances):
+    if not resistances or min(resistances) <= 0:
+        raise WellError(f"no parallel resistance of {resistances}")
+    return 1 / sum(1 / resistance for resistance in resistances)
 
 
 def terminal_shapes(extractor, device):
@@ -134,33 +151,65 @@ def terminal_shapes(extractor, device):
     return found
 
 
-def strips(region):
+def strips(region, mode):
     boxes = []
-    for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
-        for polygon in region.decompose_trapezoids_to_region(mode).each():
-            if not polygon.is_box():
-                raise WellError("tap Activ is not Manhattan, the strip model needs rectangles")
-            boxes.append(polygon.bbox())
+    for polygon in region.decompose_trapezoids_to_region(mode).each():
+        if not polygon.is_box():
+            raise WellError("tap Activ is not Manhattan, the strip model needs rectangles")
+        boxes.append(polygon.bbox())
     return boxes
 
 
-def facing(footprint, strip):
-    """Gap, facing width and entry point of one tap strip, or None where it does not face the box."""
-    across_x = min(footprint.right, strip.right) - max(footprint.left, strip.left)
-    across_y = min(footprint.top, strip.top) - max(footprint.bottom, strip.bottom)
-    if across_x > 0:
-        middle = (max(footprint.left, strip.left) + min(footprint.right, strip.right)) // 2
+def across(footprint, strip):
+    """Side, gap, well band and the axis along the strip, for a strip that faces the box, else None."""
+    left, right = max(footprint.left, strip.left), min(footprint.right, strip.right)
+    bottom, top = max(footprint.bottom, strip.bottom), min(footprint.top, strip.top)
+    if right > left:
         if strip.bottom >= footprint.top:
-            return strip.bottom - footprint.top, across_x, db.Point(middle, strip.bottom)
+            return "above", strip.bottom - footprint.top, db.Box(left, footprint.top, right, strip.bottom), "x"
         if strip.top <= footprint.bottom:
-            return footprint.bottom - strip.top, across_x, db.Point(middle, strip.top)
-    if across_y > 0:
-        middle = (max(footprint.bottom, strip.bottom) + min(footprint.top, strip.top)) // 2
+            return "below", footprint.bottom - strip.top, db.Box(left, strip.top, right, footprint.bottom), "x"
+    if top > bottom:
         if strip.left >= footprint.right:
-            return strip.left - footprint.right, across_y, db.Point(strip.left, middle)
+            return "right", strip.left - footprint.right, db.Box(footprint.right, bottom, strip.left, top), "y"
         if strip.right <= footprint.left:
-            return footprint.left - strip.right, across_y, db.Point(strip.right, middle)
+            return "left", footprint.left - strip.right, db.Box(strip.right, bottom, footprint.left, top), "y"
     return None
+
+
+def clear_spans(band, axis, blockers):
+    """Stretches of the band along axis that no blocking shape crosses."""
+    low, high = (band.left, band.right) if axis == "x" else (band.bottom, band.top)
+    shadows = []
+    for polygon in (blockers & db.Region(band)).each():
+        box = polygon.bbox()
+        shadows.append((box.left, box.right) if axis == "x" else (box.bottom, box.top))
+
+    spans = []
+    for start, stop in sorted(shadows):
+        if start > low:
+            spans.append((low, start))
+        low = max(low, stop)
+    if high > low:
+        spans.append((low, high))
+    return spans
+
+
+def facings(footprint, rows, columns, blockers):
+    """Strip, side, gap, facing width and entry point of every clear stretch of well to a facing strip."""
+    found = []
+    for boxes, sides in ((rows, ("above", "below")), (columns, ("left", "right"))):
+        for strip in boxes:
+            seen = across(footprint, strip)
+            if seen is None or seen[0] not in sides:
+                continue
+            side, gap, band, axis = seen
+            edge = {"above": strip.bottom, "below": strip.top, "right": strip.left, "left": strip.right}[side]
+            for low, high in clear_spans(band, axis, blockers):
+                middle = (low + high) // 2
+                entry = db.Point(middle, edge) if axis == "x" else db.Point(edge, middle)
+                found.append((strip, side, gap, high - low, entry))
+    return found
 
 
 # --------------------------------------------------------------
@@ -170,7 +219,8 @@ def facing(footprint, strip):
 # units with Manhattan steps, from where the well meets the strip
 # to the nearest contact on tap Activ. It is taken at the width of
 # the strip that faces the device, so a path that runs on through
-# a wider strip reads a little high.
+# a wider strip reads a little high. Each tie counts its own path
+# and contact, even where two ties meet on the way to one contact.
 
 GRID = 10
 
@@ -221,7 +271,7 @@ def tap_path(tap, contacts, entry, strip):
 #  Body resistance of every device
 # --------------------------------------------------------------
 
-def body_of(extracted, device, taps, contacts, constants, dbu):
+def body_of(extracted, device, taps, contacts, activ, constants, dbu):
     kind = KINDS[device.device_class().name]
     names = []
     for terminal in ("G", "S", "D"):
@@ -232,36 +282,37 @@ def body_of(extracted, device, taps, contacts, constants, dbu):
     where = (f"{kind}-device with gate {body.gate} at ({footprint.center().x * dbu:.3f}, "
              f"{footprint.center().y * dbu:.3f}) um")
 
+    # A strip seen through other Activ, tap or device, ties nothing over that stretch.
     tap = taps.ptap if kind == "n" else taps.ntap
-    faced = [(found, strip) for strip in strips(tap) for found in [facing(footprint, strip)] if found]
+    faced = facings(footprint, strips(tap, db.Polygon.TD_htrapezoids), strips(tap, db.Polygon.TD_vtrapezoids),
+                    activ)
     if not faced:
         raise WellError(f"no {'ptap' if kind == 'n' else 'ntap'} Activ faces the {where}")
-    (gap, width, entry), strip = min(faced, key=lambda item: (item[0][0], -item[0][1]))
 
-    piece = tap.interacting(db.Region(strip))
-    length = tap_path(piece, contacts & piece, entry, strip)
-    if length is None:
-        raise WellError(f"the tap Activ that faces the {where} reaches no contact")
-
-    narrow = min(strip.width(), strip.height())
-    body.gap, body.facing = gap * dbu, width * dbu
-    body.path, body.strip = length * dbu, narrow * dbu
-    body.well = constants.well_sheet(kind) * gap / width
-    body.tap = constants.tap_sheet * length / narrow
-    body.contact = constants.contact
+    for strip, side, gap, width, entry in faced:
+        piece = tap.interacting(db.Region(strip))
+        length = tap_path(piece, contacts & piece, entry, strip)
+        if length is None:
+            raise WellError(f"the tap Activ that faces the {where} ({side}) reaches no contact")
+        narrow = min(strip.width(), strip.height())
+        body.ties.append(Tie(side, gap * dbu, width * dbu, length * dbu, narrow * dbu,
+                             well=constants.well_sheet(kind) * gap / width,
+                             tap=constants.tap_sheet * length / narrow,
+                             contact=constants.contact))
     return body
 
 
 def bodies(path, name, constants=NOMINAL):
-    """Every device of one GDS cell with its body-to-tap resistance."""
+    """Every device of one GDS cell with its body-to-tap ties."""
     try:
         layout, cell = read_layout(path, name)
         taps = rings_of(layout, cell)
         contacts = db.Region(cell.begin_shapes_rec(layer_index(layout, "Cont"))).merged()
+        activ = db.Region(cell.begin_shapes_rec(layer_index(layout, "Activ"))).merged()
         extracted = extract(layout, cell)
     except CheckError as error:
         raise WellError(str(error)) from None
-    found = [body_of(extracted, device, taps, contacts, constants, layout.dbu)
+    found = [body_of(extracted, device, taps, contacts, activ, constants, layout.dbu)
              for device in extracted.circuit.each_device()]
     if not found:
         raise WellError(f"{name} in {path} has no MOS device")
@@ -597,9 +648,12 @@ def body_lines(found):
     lines = [f"  {found.target.label} {found.target.cell.name}"]
     for device in found.devices:
         body = device.body
-        lines.append(f"    {device.name:<4} {device.kind}  gate {device.gate:<3} gap {body.gap:6.3f} um  "
-                     f"facing {body.facing:6.3f} um  path {body.path:6.3f} um  "
-                     f"R {body.well:7.1f} + {body.tap:5.1f} + {body.contact:4.1f} = {body.resistance:7.1f} ohm")
+        lines.append(f"    {device.name:<4} {device.kind}  gate {device.gate:<3} R {body.resistance:7.1f} ohm "
+                     f"through {len(body.ties)} strip(s)")
+        for tie in body.ties:
+            lines.append(f"      {tie.side:<5}  gap {tie.gap:6.3f} um  facing {tie.facing:6.3f} um  "
+                         f"path {tie.path:6.3f} um  "
+                         f"R {tie.well:7.1f} + {tie.tap:5.1f} + {tie.contact:4.1f} = {tie.resistance:7.1f} ohm")
     for sense in ("n", "p"):
         least = found.least(sense)
         if least:

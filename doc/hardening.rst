@@ -266,19 +266,25 @@ inverter.
 =================
 
 The well-lift model is a model and not a simulation of the well. Each
-device's body is its own node, joined to its rail through the well between
-the device's Activ and the nearest tap strip facing it (sheet resistance
-times gap over facing width), plus the silicided tap path to the nearest
-contact and the contact itself, all measured on the GDS. A strike adds a
-second pulse of equal charge into the struck device's body, holes into the
-p-well or electrons into the NWell. The onset charge is the least strike at
-which the body rises 0.6 V past the struck device's source. At 0.6 V the
-kit's 0.74 um sg13_lv_nmos passes 0.6 nA through its body junction, so this
-marks the start of injection at 25 C and not a clamp. The model has no well
-capacitance, no substrate path and no bipolar gain, so its figures rank
-layouts against each other rather than predict upset rates. The 0.6 V
-threshold is used at the slow corner's 125 C as well, where the junction
-turns on earlier.
+device's body is its own node, joined to its rail through every tap strip
+that faces it. A strip faces a device where their projections overlap
+along the strip, so the rail and mid strips face the devices above and
+below them and the side strips face the devices beside them. Each facing
+strip ties the body through a rectangle of well (sheet resistance times gap
+over facing width), in series with the silicided tap path from the strip to
+its nearest contact and the contact itself, and the ties are in parallel.
+A stretch of strip that the device sees only through other Activ, of a tap
+or of another device, ties nothing, so a side strip ties only the
+outermost devices of a row. All lengths are measured on the GDS. A strike
+adds a second pulse of equal charge into the struck device's body, holes
+into the p-well or electrons into the NWell. The onset charge is the least
+strike at which the body rises 0.6 V past the struck device's source. At
+0.6 V the kit's 0.74 um sg13_lv_nmos passes 0.6 nA through its body
+junction, so this marks the start of injection at 25 C and not a clamp.
+The model has no well capacitance, no substrate path and no bipolar gain,
+so its figures rank layouts against each other rather than predict upset
+rates. The 0.6 V threshold is used at the slow corner's 125 C as well,
+where the junction turns on earlier.
 
 The constants of the model are given in the following table.
 
@@ -314,66 +320,213 @@ The constants of the model are given in the following table.
 
 The study benches print the onset charge of the LUGS cell, its unringed
 build and the kit cell with the nominal constants, and signoff prints
-their ratio against the specification's stretch goal of 10. The ratio at
-each end of the ranges comes from ``make well`` (``python3 -m
-lugs.study.well``) at commit 382a58b, at the typical corner, and is given
-in the following table.
+their ratio against the specification's stretch goal of 10. The figures
+of this section come from ``make well WORKERS=3``, which runs ``python3 -m
+lugs.study.well --workers 3``, at commit a0ea731, at the typical corner.
+
+The ties of the NMOS of lugs_inv_1 with the nominal constants are given in
+the following table. The unringed build keeps the VSS rail strip alone, so
+its NMOS body is the 1244 Ohm of that strip. The four ties in parallel give
+441 Ohm.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 18 18 18 18
 
-   * - constants
-     - lugs_inv_1
-     - lugs_nand2_1
-     - lugs_aoi21_1
-   * - nominal, onset of the LUGS cell (fC)
+   * - strip
+     - gap (um)
+     - facing (um)
+     - tap path (um)
+     - tie (Ohm)
+   * - VSS rail strip, below
+     - 0.33
+     - 0.81
+     - 0.22
+     - 1244
+   * - mid ptap strip, above
+     - 0.58
+     - 0.81
+     - 2.45
+     - 2280
+   * - left side strip
+     - 0.39
+     - 0.64
+     - 0.75
+     - 1880
+   * - right side strip
+     - 0.42
+     - 0.64
+     - 0.75
+     - 2021
+
+The least onset of each netlist with the nominal constants is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - cell
+     - LUGS cell (fC)
+     - unringed build (fC)
+     - kit cell (fC)
+     - ratio
+   * - lugs_inv_1
+     - 89.79
      - 31.65
-     - 33.29
-     - 33.01
-   * - nominal, onset of the kit cell (fC)
      - 24.00
+     - 2.84
+   * - lugs_nand2_1
+     - 55.37
+     - 33.29
      - 24.99
+     - 1.66
+   * - lugs_aoi21_1
+     - 44.47
+     - 33.06
      - 20.07
-   * - nominal, ratio to the unringed build
-     - 1.00
-     - 1.00
-     - 1.00
-   * - NWell at 500 Ohm/sq
-     - 1.00
-     - 1.00
-     - 1.00
-   * - NWell at 2000 Ohm/sq
-     - 1.67
-     - 1.70
-     - 1.68
-   * - tap at 79 Ohm/sq
-     - 1.00
-     - 1.00
-     - 0.52
-   * - forward voltage 0.5 V
-     - 1.00
-     - 1.00
-     - 1.00
-   * - forward voltage 0.7 V
-     - 1.00
-     - 1.00
-     - 1.00
+     - 1.35
+   * - lugs_nor2_1
+     - 64.81
+     - 33.01
+     - 24.99
+     - 1.96
+   * - lugs_oai21_1
+     - 49.69
+     - 33.15
+     - 28.13
+     - 1.50
+   * - lugs_inv_4
+     - 56.16
+     - 32.78
+     - 24.82
+     - 1.71
+   * - lugs_buf_2
+     - 56.55
+     - 32.92
+     - 24.85
+     - 1.72
+   * - lugs_mux2_1
+     - 29.46
+     - 28.40
+     - 25.53
+     - 1.04
 
-The stretch goal of 10 is not met. An NMOS strike sets the onset of every
-cell, and the nearest ptap to each NMOS is the VSS rail strip 0.33 um away,
-which the unringed build keeps, so the ptap ring does not lower any NMOS
-body resistance in this model. The ntap ring does help the PMOS. It lowers
-the PMOS body resistance from about 1.0 kOhm to 0.4 kOhm, and the least
-PMOS-strike onset of lugs_inv_1 rises from 37.1 fC to 92.1 fC. Against the
-kit cells, whose VSS rail strips sit 0.44 um to 0.55 um from their NMOS,
-the LUGS cells need 1.3 to 1.6 times the charge.
+The ratio to the unringed build at each end of the ranges, with the other
+constants nominal, is given in the following table.
 
-With an unsalicided tap (79 Ohm/sq) the ratio of lugs_aoi21_1 falls to
-0.52. Its A1 PMOS faces the mid ntap strip, which has no contact and is
-0.15 um wide, and reaches a rail contact only by a 3.77 um path along it.
-A contact on the mid strips would remove this weakness. It is not drawn in
-this release.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - cell
+     - NWell 500 Ohm/sq
+     - NWell 2000 Ohm/sq
+     - tap 79 Ohm/sq
+     - forward 0.5 V
+     - forward 0.7 V
+   * - lugs_inv_1
+     - 2.84
+     - 4.75
+     - 2.51
+     - 2.83
+     - 2.86
+   * - lugs_nand2_1
+     - 1.66
+     - 2.83
+     - 1.72
+     - 1.93
+     - 1.49
+   * - lugs_aoi21_1
+     - 1.35
+     - 2.26
+     - 1.38
+     - 1.53
+     - 1.23
+   * - lugs_nor2_1
+     - 1.99
+     - 3.17
+     - 1.97
+     - 2.24
+     - 1.78
+   * - lugs_oai21_1
+     - 1.50
+     - 2.54
+     - 1.55
+     - 1.69
+     - 1.38
+   * - lugs_inv_4
+     - 1.71
+     - 2.73
+     - 1.43
+     - 1.72
+     - 1.72
+   * - lugs_buf_2
+     - 1.72
+     - 2.75
+     - 1.43
+     - 1.72
+     - 1.72
+   * - lugs_mux2_1
+     - 1.04
+     - no figure
+     - 1.02
+     - 1.03
+     - 1.05
+
+The stretch goal of 10 is not met. The rings help most where a device
+faces all four strips of its ring. The NMOS of lugs_inv_1 is tied to the
+VSS rail strip, the mid ptap strip and both side strips, its body
+resistance falls from 1244 Ohm to 441 Ohm, and its onset rises from
+31.65 fC to 89.79 fC. Its PMOS is tied to all four ntap strips, its body
+falls from 1072 Ohm to 147 Ohm, and its least onset rises from 37.10 fC to
+305.82 fC.
+
+A side strip ties only the outermost devices of a row, because the other
+devices see it through Activ. An inner NMOS keeps the rail and mid strips,
+about 690 Ohm, where each NMOS of the unringed build has 1130 Ohm to
+1190 Ohm. Such a device sets the least onset of lugs_aoi21_1, lugs_inv_4
+and lugs_buf_2. The ratios of lugs_inv_4 and lugs_buf_2, 1.71 and 1.72,
+follow the body resistances of the devices that set the two onsets,
+1187 Ohm in the unringed build against 691 Ohm.
+
+In a series stack the onset rises less than the body resistance falls.
+The struck device's source is then the node inside the stack, which the
+strike pulls along through the device when it is on, so part of the lift
+comes from the source side. In lugs_nand2_1 and lugs_nor2_1 each device
+faces one side strip and its body falls from 1187 Ohm to 500 Ohm, yet the
+ratios are 1.66 and 1.96. lugs_aoi21_1 and lugs_oai21_1 reach 1.35 and
+1.50. lugs_mux2_1 is the extreme case at 1.04. Its least onset is a strike
+on nx in state 101 on the NMOS with gate A0, whose source n1 is held by no
+other device in that state and follows nx down, so the body resistance
+barely moves the onset. Against the kit cells, whose NMOS are tied only to
+the VSS rail strip 0.40 um to 0.55 um away, the LUGS cells need 1.15
+(lugs_mux2_1) to 3.74 (lugs_inv_1) times the charge.
+
+At an NWell sheet resistance of 2000 Ohm/sq the ratios rise to between
+2.26 and 4.75. The PMOS of the unringed build, tied only to the VDD rail
+strip 0.85 um away, then reaches about 2 kOhm and a PMOS strike sets its
+least onset at 18.9 fC to 19.8 fC, while the ntap ring keeps each LUGS
+cell within 6 % of its nominal onset. At 500 Ohm/sq only lugs_nor2_1
+moves, from 1.96 to 1.99, because its least onset is a PMOS strike and
+every other cell's is an NMOS strike.
+
+lugs_mux2_1 has no figure at 2000 Ohm/sq. The ngspice run of its unringed
+build for a PMOS strike on X in state 101 reported a singular matrix at
+node p4, which lies between two PMOS that are both off in that state. The
+study counts such a run as failed, so ``make well`` ends with an error.
+
+With an unsalicided tap (79 Ohm/sq) the ratios of lugs_inv_1, lugs_inv_4
+and lugs_buf_2 fall by up to a sixth, to 2.51, 1.43 and 1.43. The mid
+strips carry no contact, so their current runs along the strip to a rail
+contact, 2.45 um at a width of 0.15 um for the NMOS of lugs_inv_1. The
+other cells move by 0.06 at most. A contact on the mid strips would remove
+this weakness. It is not drawn in this release.
+
+A lower forward voltage raises the ratios of the stacked cells and a
+higher one lowers them, by up to 0.28 (lugs_nor2_1, 2.24 at 0.5 V and
+1.78 at 0.7 V). lugs_inv_1, lugs_inv_4, lugs_buf_2 and lugs_mux2_1 move
+by 0.02 at most.
 
 9 What the bench cannot show
 ============================

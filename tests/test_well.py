@@ -61,6 +61,15 @@ def test_a_rectangle_of_well_between_device_and_strip(tmp_path, tap, side, gap, 
     assert body.resistance == pytest.approx(hand_tie(gap, facing, path))
 
 
+def test_a_strip_one_unit_inside_the_device_edge_faces_it_and_one_at_the_edge_does_not(tmp_path):
+    inside = ((1700, 499, 1860, 2000), (1700, 1800, 1860, 1960))
+    [tie] = only_body(write_case(tmp_path / "inside.gds", [inside])).ties
+    assert tie.facing == pytest.approx(0.001)
+    level = ((1700, 500, 1860, 2000), (1700, 1800, 1860, 1960))
+    with pytest.raises(well.WellError, match="no ptap Activ faces"):
+        well.bodies(write_case(tmp_path / "level.gds", [level]), "case")
+
+
 # --------------------------------------------------------------
 #  Strips in parallel
 # --------------------------------------------------------------
@@ -128,15 +137,6 @@ def test_a_diffusion_in_the_well_shadows_the_stretch_of_strip_behind_it(tmp_path
 def test_a_diffusion_across_the_whole_well_leaves_no_strip_facing(tmp_path):
     with pytest.raises(well.WellError, match="no ptap Activ faces"):
         well.bodies(write_case(tmp_path / "case.gds", [RIGHT], islands=[(1300, -300, 1450, 800)]), "case")
-
-
-def test_a_strip_one_unit_inside_the_device_edge_faces_it_and_one_at_the_edge_does_not(tmp_path):
-    inside = ((1700, 499, 1860, 2000), (1700, 1800, 1860, 1960))
-    [tie] = only_body(write_case(tmp_path / "inside.gds", [inside])).ties
-    assert tie.facing == pytest.approx(0.001)
-    level = ((1700, 500, 1860, 2000), (1700, 1800, 1860, 1960))
-    with pytest.raises(well.WellError, match="no ptap Activ faces"):
-        well.bodies(write_case(tmp_path / "level.gds", [level]), "case")
 
 
 def test_a_tap_without_a_contact_fails(tmp_path):

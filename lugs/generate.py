@@ -36,6 +36,7 @@ class Drawing:
         self.metal = []
         self.labels = []
         self.names = []
+        self.columns = {}
 
     def box(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -246,6 +247,7 @@ def draw_row(drawing, recipe, row, kind):
             top = t.HEIGHT
         drawing.wire_box(net, x - t.WIRE // 2, bottom, x + t.WIRE // 2, top)
         ends[x] = stack[-1] + t.CONTACT // 2 if kind == "nmos" else stack[0] + t.CONTACT // 2
+        drawing.columns[(kind, x)] = (net, bottom, top)
 
     # Fingers that share a pad share its contact, and their poly bars
     # merge into a comb along the pad band. A pad of the row's own for
@@ -303,6 +305,22 @@ def draw_wire(drawing, net, points):
         drawing.wire_box(net, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
+# A narrower finger holds fewer contacts, centred lower in an NMOS
+# column and higher in a PMOS one, so a jog drawn for the recipe's
+# widths can miss its column. Each wire corner on a column of its
+# own net, between that column and the row's pad band, is therefore
+# joined to the column's Metal1.
+def join_columns(drawing, net, points):
+    half = t.WIRE // 2
+    for x, y in points:
+        found = drawing.columns.get(("nmos", x))
+        if found and found[0] == net and found[2] < y < t.NMOS_PAD_MID:
+            drawing.wire_box(net, x - half, found[2] - half, x + half, y)
+        found = drawing.columns.get(("pmos", x))
+        if found and found[0] == net and t.PMOS_PAD_MID < y < found[1]:
+            drawing.wire_box(net, x - half, y, x + half, found[1] + half)
+
+
 # Boxes of all nets are merged as drawn, since M1.d sees only shapes;
 # a piece that joins two nets is left for LVS to find.
 def check_area(drawing):
@@ -334,9 +352,11 @@ def draw(recipe, ringed=True):
         drawing.box("pSD", t.PMOS_PSD_EDGE, t.PMOS_PSD[0], drawing.width - t.PMOS_PSD_EDGE, t.PMOS_PSD[1])
         for net, points in recipe.wires:
             try:
-                draw_wire(drawing, net, [resolve(point, ends) for point in points])
+                resolved = [resolve(point, ends) for point in points]
             except KeyError as error:
                 raise RecipeError(f"{recipe.name}: wire of {net} starts at no contact column {error}") from None
+            draw_wire(drawing, net, resolved)
+            join_columns(drawing, net, resolved)
     check_area(drawing)
 
     # Pin labels

@@ -30,11 +30,12 @@ KIT_MUX2 = "nmos.0=550,pmos.0=840,pmos.1=1000,pmos.2=1000,pmos.3=1000,pmos.4=100
 # Drawable variants: the kit mux2's widths with the select NMOS at
 # the least width that holds two contacts, the nand2's two NMOS
 # apart, and an aoi21 whose A1 fingers are narrower than both
-# neighbours in each row.
+# neighbours in each row. The aoi21's narrower PMOS row centres its
+# n2 contacts above the n2 jog, which must still reach them.
 VARIANTS = {
     "lugs_mux2_1":  "nmos.0=640,pmos.0=840,pmos.1=1000,pmos.2=1000,pmos.3=1000,pmos.4=1000",
     "lugs_nand2_1": "nmos.0=740,nmos.1=640",
-    "lugs_aoi21_1": "nmos.1=640,pmos.1=1000",
+    "lugs_aoi21_1": "nmos.1=640,pmos=1040,pmos.1=1000",
 }
 
 KINDS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}

@@ -62,8 +62,9 @@ PLANS = {
         Parameter("Wp", ("pmos",), (960, 1040, 1080, 1120, 1160)),
     ),
     "lugs_nor2_1": (
-        Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740)),
-        Parameter("Wp", ("pmos",), (960, 1040, 1080, 1120, 1160, 1200)),
+        Parameter("Wn", ("nmos",), (640, 680, 720)),
+        Parameter("Wp A", ("pmos.0",), (1120, 1200, 1280, 1360)),
+        Parameter("Wp B", ("pmos.1",), (960, 1040, 1120)),
     ),
     "lugs_oai21_1": (
         Parameter("Wn", ("nmos",), (640, 680, 700, 720, 740)),

@@ -1,5 +1,5 @@
 # ==============================================================
-#  layouts.py  Hand-drawn NMOS case for the tap-distance tests
+#  layouts.py  Hand-drawn cases and layer regions for tests
 # ==============================================================
 
 import klayout.db as db
@@ -43,3 +43,12 @@ def nmos_case(path, ptaps, contacts=(), implant=True, ntap=False, islands=()):
         put("Activ", island)
     layout.write(str(path))
     return str(path)
+
+
+def layer_region(cell, layer):
+    """Merged region of one layer of a gdstk cell, in nm."""
+    region = db.Region()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == t.LAYERS[layer]:
+            region.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    return region.merged()

@@ -17,6 +17,7 @@ from lugs import generate, recipes
 from lugs import template as t
 from lugs.recipes import RECIPES, Row
 from lugs.rules import nm
+from tests.layouts import layer_region
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -292,14 +293,6 @@ def test_a_pin_off_the_tracks_lands_no_via1():
 # --------------------------------------------------------------
 #  Field poly of lugs_fill_2
 # --------------------------------------------------------------
-
-def layer_region(cell, layer):
-    region = db.Region()
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == t.LAYERS[layer]:
-            region.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-    return region.merged()
-
 
 def test_ring_fill_carries_field_poly_in_both_regions():
     cells = generate.build(["lugs_fill", "lugs_fill_2"])

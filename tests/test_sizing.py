@@ -108,10 +108,10 @@ def test_without_a_point_meeting_every_row_the_charge_rows_win_and_the_misses_ar
     choice = sizing.choose([fast, costlier, costly], ROWS, CORNERS)
     assert choice.point is costly and not choice.met
     assert choice.failed == ["energy_ratio_nor2_1 at typ_1p20V_25C", "energy_ratio_nor2_1 at slow_1p08V_125C"]
-    assert "critical-charge rows win" in sizing.summary("lugs_nor2_1", sizing.PLANS["lugs_nor2_1"],
-                                                        dataclasses.replace(choice, point=dataclasses.replace(
-                                                            costly, widths={"nmos": 740, "pmos": 1120})),
-                                                        ROWS, CORNERS)
+    plan = sizing.PLANS["lugs_nor2_1"]
+    widths = sizing.spec_of(plan, [parameter.values[0] for parameter in plan])
+    chosen = dataclasses.replace(choice, point=dataclasses.replace(costly, widths=widths))
+    assert "critical-charge rows win" in sizing.summary("lugs_nor2_1", plan, chosen, ROWS, CORNERS)
 
 
 def test_no_point_reaching_the_kit_charge_or_an_empty_search_fails():

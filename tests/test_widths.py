@@ -9,13 +9,13 @@ import subprocess
 import sys
 
 import gdstk
-import klayout.db as db
 import pytest
 
 from lugs import generate, recipes
 from lugs import template as t
 from lugs.recipes import RECIPES, Device
 from lugs.rules import nm
+from tests.layouts import layer_region
 from tests import drc
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -88,14 +88,6 @@ def variant_cdl(text, recipe):
             line = WIDTH.sub(f"w={width / 1000:g}u", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def layer_region(cell, layer):
-    region = db.Region()
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == t.LAYERS[layer]:
-            region.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
-    return region.merged()
 
 
 def texts(cell):

@@ -135,10 +135,10 @@ def nand2():
     recipe = Recipe("lugs_nand2_1", sites=5, start=column_on_track(1, 2),
                     inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("nand", "Y", "A", "B")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit nand2's; at the sweep's Wn of 0.64 um the least critical "
-                           "charge falls below the kit cell's")
-    recipe.nmos = Row(740,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
-    recipe.pmos = Row(1120, ["VDD", "Y", "VDD"], ["B", "A"])
+                    sizing="Wn 0.76 and Wp 0.96 um, the least energy per cycle of its sizing search that meets "
+                           "every study row at both corners")
+    recipe.nmos = Row(760,  ["VSS", "n1", "Y"], ["B", "A"], bare=("n1",))
+    recipe.pmos = Row(960,  ["VDD", "Y", "VDD"], ["B", "A"])
     c1, c2 = recipe.column(1), recipe.column(2)
 
     # Y crosses to the PMOS drain over the bare n1 column, below the
@@ -159,10 +159,10 @@ def aoi21():
     recipe = Recipe("lugs_aoi21_1", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
                     inputs=("A1", "A2", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("and", "both", "A1", "A2"), ("nor", "Y", "both", "B")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit a21oi's; at the sweep's Wn of 0.64 um the least critical "
-                           "charge falls below the kit cell's")
-    recipe.nmos = Row(740,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))
-    recipe.pmos = Row(1120, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: PMOS_JOG_LIFT})
+                    sizing="Wn 0.64 and Wp 1.16 um, the least energy per cycle of its sizing search that meets "
+                           "every study row at both corners")
+    recipe.nmos = Row(640,  ["VSS", "Y", "n1", "VSS"], ["B", "A1", "A2"], bare=("n1",))
+    recipe.pmos = Row(1160, ["Y", "n2", "VDD", "n2"], ["B", "A1", "A2"], lift={2: PMOS_JOG_LIFT})
     c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)
     b, a1 = c0 - CLEAR, c1 + CLEAR
     y = metal2_track(1)
@@ -235,11 +235,10 @@ def nor2():
     recipe = Recipe("lugs_nor2_1", sites=5, start=column_on_track(1, 2),
                     inputs=("A", "B"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("nor", "Y", "A", "B")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit nor2's; nand2 and aoi21 fall below the kit's "
-                           "critical charge at the sweep's Wn of 0.64 um, so the kit widths stay until this "
-                           "cell's study bench has run")
-    recipe.nmos = Row(740,  ["VSS", "Y", "VSS"], ["A", "B"])
-    recipe.pmos = Row(1120, ["VDD", "n1", "Y"], ["A", "B"], bare=("n1",))
+                    sizing="Wn 0.64 um, Wp 1.28 um on A at VDD and 1.04 um on B at Y, the least energy per cycle "
+                           "of its sizing search that meets every study row at both corners")
+    recipe.nmos = Row(640,  ["VSS", "Y", "VSS"], ["A", "B"])
+    recipe.pmos = Row(1040, ["VDD", "n1", "Y"], ["A", "B"], bare=("n1",), widths={0: 1280})
     c1, c2 = recipe.column(1), recipe.column(2)
 
     # Y climbs over the bare n1 column and jogs to the PMOS drain at
@@ -263,10 +262,10 @@ def oai21():
     recipe = Recipe("lugs_oai21_1", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
                     inputs=("A1", "A2", "B1"), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("or", "either", "A1", "A2"), ("nand", "Y", "either", "B1")],
-                    sizing="Wn 0.74 and Wp 1.12 um, the kit o21ai's, kept until this cell's study bench has run "
-                           "because the sweep's Wn of 0.64 um put stacked _1 cells under the kit's critical charge")
-    recipe.nmos = Row(740,  ["Y", "n1", "VSS", "n1"], ["B1", "A2", "A1"], lift={2: NMOS_JOG_LIFT})
-    recipe.pmos = Row(1120, ["VDD", "Y", "p1", "VDD"], ["B1", "A2", "A1"], bare=("p1",))
+                    sizing="Wn 0.64 and Wp 1.04 um, the least energy per cycle of its sizing search that meets "
+                           "every study row at both corners")
+    recipe.nmos = Row(640,  ["Y", "n1", "VSS", "n1"], ["B1", "A2", "A1"], lift={2: NMOS_JOG_LIFT})
+    recipe.pmos = Row(1040, ["VDD", "Y", "p1", "VDD"], ["B1", "A2", "A1"], bare=("p1",))
     c0, c1, c3 = recipe.column(0), recipe.column(1), recipe.column(3)
     b1, a2 = c0 - CLEAR, c1 + CLEAR
     y = metal2_track(2)
@@ -290,10 +289,10 @@ def inverter_4():
     recipe = Recipe("lugs_inv_4", sites=7, start=column_on_track(2, 3),
                     inputs=("A",), outputs=("Y",), nodes={"Y": "high"},
                     logic=[("not", "Y", "A")],
-                    sizing="Wn 4 x 0.74 and Wp 4 x 1.12 um, the kit inv_4's 2.96 and 4.48 um, sized as the kit inv_4 "
-                           "at its own FO4 load with four fingers of the kit inverter's widths")
-    recipe.nmos = Row(740,  ["VSS", "Y", "VSS", "Y", "VSS"], ["A", "A", "A", "A"])
-    recipe.pmos = Row(1120, ["VDD", "Y", "VDD", "Y", "VDD"], ["A", "A", "A", "A"])
+                    sizing="Wn 4 x 0.72 and Wp 4 x 1.13 um, the least energy per cycle of its sizing search that "
+                           "meets every study row at both corners")
+    recipe.nmos = Row(720,  ["VSS", "Y", "VSS", "Y", "VSS"], ["A", "A", "A", "A"])
+    recipe.pmos = Row(1130, ["VDD", "Y", "VDD", "Y", "VDD"], ["A", "A", "A", "A"])
     c1, c3 = recipe.column(1), recipe.column(3)
     y = metal2_track(3)
     recipe.pads = {"A": metal2_track(1)}
@@ -317,9 +316,10 @@ def buffer_2():
     recipe = Recipe("lugs_buf_2", sites=6, start=PAD_INNER + CLEAR - COLUMN_END,
                     inputs=("A",), outputs=("X",), nodes={"X": "high", "n1": "low"},
                     logic=[("buf", "X", "A")],
-                    sizing="Wn 0.74 and Wp 1.12 um in every finger, so the output stage equals the kit buf_2's two "
-                           "fingers of the kit inverter's widths and the first stage takes the same")
-    recipe.nmos = Row(740,  ["n1", "VSS", "X", "VSS"], ["A", "n1", "n1"])
+                    sizing="output stage Wn 2 x 0.74 and Wp 2 x 1.12 um, the kit buf_2's; first stage Wn 0.64 and "
+                           "Wp 1.12 um, the least energy per cycle of its sizing search that meets every study row "
+                           "at both corners")
+    recipe.nmos = Row(740,  ["n1", "VSS", "X", "VSS"], ["A", "n1", "n1"], widths={0: 640})
     recipe.pmos = Row(1120, ["n1", "VDD", "X", "VDD"], ["A", "n1", "n1"])
     c0, c2 = recipe.column(0), recipe.column(2)
     a, inner = c0 - CLEAR, c2 - CLEAR

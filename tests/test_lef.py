@@ -309,9 +309,9 @@ def test_generated_cells(tmp_path):
 HAND_AREAS = [
     ("lugs_inv_1",   "A", "GATE", (0.64 + 1.12) * 0.13),
     ("lugs_inv_1",   "Y", "DIFF", 0.34 * (0.64 + 1.12)),
-    ("lugs_nand2_1", "A", "GATE", (0.74 + 1.12) * 0.13),
-    ("lugs_nand2_1", "B", "GATE", (0.74 + 1.12) * 0.13),
-    ("lugs_inv_4",   "A", "GATE", 4 * (0.74 + 1.12) * 0.13),
+    ("lugs_nand2_1", "A", "GATE", (0.76 + 0.96) * 0.13),
+    ("lugs_nand2_1", "B", "GATE", (0.76 + 0.96) * 0.13),
+    ("lugs_inv_4",   "A", "GATE", 4 * (0.72 + 1.13) * 0.13),
     ("lugs_diode",   "A", "DIFF", 0.46 * 0.84),
 ]
 

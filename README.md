@@ -122,7 +122,11 @@ CDL with `signoff run signoff/lugs.toml -D central_gds=build/unringed/gds
 --only drc,lvs --out build/unringed/signoff/check`. The hardening study
 runs inside sign-off as the benches study_CELL and hand, which record every
 search and edge in build/study, and `make hardening` then writes the tables
-of doc/hardening.rst from those records.
+of doc/hardening.rst from those records. `make sizing CELL=lugs_nor2_1`
+runs the width search of one logic cell at both CI corners into
+build/sizing and writes its table and plot into doc/hardening/sizing, and
+`make sizing` without CELL runs every planned cell in turn. `make well`
+runs the well-lift model at every end of its constants' ranges.
 
 `python3 -m lugs.generate --widths SPEC --out DIR CELL ...` draws width
 variants for the sizing searches, never into build/gds. SPEC is a

@@ -340,78 +340,59 @@ def buffer_2():
 #  lugs_mux2_1
 # --------------------------------------------------------------
 # The select inverter drives Sb from the left end, and the output
-# inverter reads nx at the right end. The pull-up is the dual of the
-# pull-down, (A0 or Sb) in series with (A1 or S) through the middle
-# net m, so nx is driven whatever level a strike leaves on Sb.
+# inverter reads nx at the right end. Gates 1 and 4 take Sb in one
+# row and S in the other, so S and Sb each cross the nx column:
+# two Metal1 lanes run over the PMOS row, above the nx column that
+# is capped at two contacts, S inside and Sb outside.
 #
-# A0, S and m each cross nx, and only two lanes fit over the capped
-# nx column, since a third would come within the M1.e space of the
-# VDD rail. So nx reaches its PMOS column around the right, along
-# the PMOS jog and the upper channel track to the nx pads, and S
-# crosses under it on the lower channel track. S clears the A1
-# strap only if its NMOS gate stands next to nx, so that branch of
-# the pull-down is S over A1.
-#
-# S joins its outer pads to a riser on track 5, which holds the
-# inner S pad, along the NMOS jog. A0 climbs from track 4 to the
-# outer lane, and m takes the inner lane on its two lifted and
-# capped columns. Sb lands on the left half of its PMOS pad, so
-# that the A0 riser fits before the first m column. The pins stand
-# on Metal2 tracks 4 (A0), 5 (S), 8 (A1) and 10 (X).
+# The lower A0 strap, nx, A1 and the S riser stand on Metal2
+# tracks 4 to 7, and the two stretched bare columns make room for
+# them and for the ends of the two lanes.
 
 def mux2():
-    s, a0, a1, x = (metal2_track(k) for k in (5, 4, 8, 10))
-
-    # The first m column stands one clear step right of the A0 riser,
-    # which sets the stretch of column 2, and nx one step right of S.
-    stretch = 2 * (3 * CLEAR + PAD_PITCH - WIRE // 2 - 2 * COLUMN_PITCH)
-    nx = s + CLEAR
-    first = nx - 3 * COLUMN_PITCH - stretch
+    nx, x = metal2_track(5), metal2_track(10)
+    first = nx - COLUMN_PITCH - 4 * CLEAR
     recipe = Recipe("lugs_mux2_1", sites=12, start=first - COLUMN_END,
-                    space={2: stretch, 4: x - nx - 3 * COLUMN_PITCH},
+                    space={2: 4 * CLEAR - 2 * COLUMN_PITCH, 4: x - nx - 3 * COLUMN_PITCH},
                     inputs=("A0", "A1", "S"), outputs=("X",), nodes={"X": "high", "nx": "low"},
                     logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
                            ("or", "X", "pick0", "pick1")],
                     sizing="Wn 0.74 and Wp 1.12 um on every finger; the output inverter equals the kit mux2's, "
                            "and the inner stages take the same until their own widths are chosen")
-    c0, c2, c3, c4, c6 = (recipe.column(index) for index in (0, 2, 3, 4, 6))
+    c0, c1, c3, c6 = (recipe.column(index) for index in (0, 1, 3, 6))
 
-    # Left pads and risers
-    s_outer = c0 + CLEAR
-    sb = s_outer + PAD_PITCH
-    sb_drop = sb - WIRE // 2
-    a0_rise = sb_drop + CLEAR
+    # Left end: S pad of the NMOS inverter, Sb pad beside it, and
+    # the lane ends one clear step apart right of the VDD column.
+    s_nmos = c0 + CLEAR
+    sb_nmos = s_nmos + PAD_PITCH
+    sb_left = c1 + CLEAR
+    s_left = sb_left + CLEAR
+    a0_nmos, a0_pmos = metal2_track(4), s_left + CLEAR
 
-    # Right pads and risers, back from the nx pads
+    # Right: the S riser and the Sb pad, then the nx pads one pad
+    # step past gate 4.
+    a1, s = metal2_track(6), metal2_track(7)
+    sb_right = s + CLEAR
     nx_pads = recipe.gate(4) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
-    a0_pmos = nx_pads - PAD_PITCH
-    nx_drop = a0_pmos - CLEAR
-    a1_pmos = nx_drop - CLEAR
-    s_nmos = a1_pmos - CLEAR
+    outer = PMOS_LANE + CLEAR
 
-    # Lanes over the nx cap
-    inner = PMOS_LANE
-    outer = inner + CLEAR
-    m_cap = inner + WIRE // 2 - nm("M1.c1")
-
-    recipe.nmos = Row(740,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "S", "A1", "nx"],
+    recipe.nmos = Row(740,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "A1", "S", "nx"],
                       bare=("n1", "n3"), lift={1: NMOS_JOG_LIFT, 5: NMOS_JOG_LIFT},
-                      pads={0: s_outer, 1: sb, 2: a0, 3: s_nmos, 4: a1, 5: nx_pads})
-    recipe.pmos = Row(1120, ["Sb", "VDD", "m", "nx", "m", "VDD", "X"], ["S", "Sb", "S", "A1", "A0", "nx"],
-                      lift={1: PMOS_JOG_LIFT, 2: PMOS_JOG_LIFT, 4: PMOS_JOG_LIFT},
-                      cap={2: m_cap, 3: PMOS_CAP, 4: m_cap},
-                      pads={0: s_outer, 1: sb, 2: s, 3: a1_pmos, 4: a0_pmos, 5: nx_pads})
+                      pads={0: s_nmos, 1: sb_nmos, 2: a0_nmos, 3: a1, 4: s, 5: nx_pads})
+    recipe.pmos = Row(1120, ["Sb", "VDD", "p4", "nx", "p5", "VDD", "X"], ["S", "S", "A0", "A1", "Sb", "nx"],
+                      bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
+                      pads={0: sb_left, 1: sb_left, 2: a0_pmos, 3: a1, 4: sb_right, 5: nx_pads})
     recipe.wires = [("Sb", [(c0, "N"), (c0, "P")]),
-                    ("Sb", [(c0, PMOS_JOG), (sb_drop, PMOS_JOG), (sb_drop, "ppad")]),
-                    ("Sb", [(sb, "npad"), (sb, "ppad")]),
-                    ("S",  [(s_outer, "ppad"), (s_outer, NMOS_JOG), (s, NMOS_JOG), (s, "ppad")]),
-                    ("S",  [(s, JOG_LOW), (s_nmos, JOG_LOW), (s_nmos, "npad")]),
-                    ("A0", [(a0, "npad"), (a0, PMOS_JOG), (a0_rise, PMOS_JOG), (a0_rise, outer), (a0_pmos, outer),
-                            (a0_pmos, "ppad")]),
-                    ("A1", [(a1, "npad"), (a1, JOG_LOW), (a1_pmos, JOG_LOW), (a1_pmos, "ppad")]),
-                    ("m",  [(c2, "P"), (c2, inner), (c4, inner), (c4, "P")]),
-                    ("nx", [(c3, NMOS_JOG), (nx_pads, NMOS_JOG), (nx_pads, "ppad")]),
-                    ("nx", [(c3, "P"), (c3, PMOS_JOG), (nx_drop, PMOS_JOG), (nx_drop, JOG_HIGH), (nx_pads, JOG_HIGH)]),
+                    ("Sb", [(c0, NMOS_JOG), (sb_nmos, NMOS_JOG), (sb_nmos, "npad")]),
+                    ("Sb", [(c0, PMOS_JOG), (sb_left, PMOS_JOG), (sb_left, outer), (sb_right, outer),
+                            (sb_right, "ppad")]),
+                    ("S",  [(s_nmos, "npad"), (s_nmos, JOG_HIGH), (s_left, JOG_HIGH), (s_left, PMOS_LANE),
+                            (s, PMOS_LANE), (s, "npad")]),
+                    ("S",  [(sb_left, "ppad"), (s_left, "ppad")]),
+                    ("A0", [(a0_nmos, "npad"), (a0_nmos, JOG_LOW), (a0_pmos, JOG_LOW), (a0_pmos, "ppad")]),
+                    strap("A1", 6),
+                    ("nx", [(c3, "N"), (c3, "P")]),
+                    ("nx", [(c3, NMOS_JOG), (nx_pads, NMOS_JOG), (nx_pads, "npad"), (nx_pads, "ppad")]),
                     ("X",  [(c6, "N"), (c6, "P")])]
     return recipe
 

@@ -201,13 +201,11 @@ def test_a_finger_pad_overrides_the_net_pad(monkeypatch):
 def test_a_capped_column_keeps_two_contacts_under_its_cap():
     recipe = RECIPES["lugs_mux2_1"]
     cell = generate.build(["lugs_mux2_1"])["lugs_mux2_1"]
-    assert set(recipe.pmos.cap) - set(recipe.pmos.lift) and set(recipe.pmos.cap) & set(recipe.pmos.lift)
     for index, cap in recipe.pmos.cap.items():
         x = recipe.column(index)
         stack = [(y0, y1) for x0, y0, x1, y1 in boxes(cell, "Cont")
                  if (x0 + x1) // 2 == x and t.PMOS_PAD[1] < y0 and y1 < t.VDD_STRIP]
-        bottom = recipe.pmos.lift.get(index, t.PMOS_CONTACT_BOTTOM)
-        assert len(stack) == 2 and stack[0][0] == bottom and stack[-1][1] <= cap
+        assert len(stack) == 2 and stack[0][0] == t.PMOS_CONTACT_BOTTOM and stack[-1][1] <= cap
 
 
 # --------------------------------------------------------------

@@ -187,8 +187,9 @@ def test_the_variant_schematic_carries_each_gate_width():
     assert "MN0 Sb S VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
     assert "MP0 Sb S VDD vnw sg13_lv_pmos w=0.84u l=0.13u ng=1" in text
     assert "MN2 nx A0 n1 vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
-    assert "MP2 m Sb VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1" in text
-    assert "MP4 nx S m vnw sg13_lv_pmos w=1.08u l=0.13u ng=1" in text
+    assert "MP1 p4 S VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1" in text
+    assert "MP2 nx A0 p4 vnw sg13_lv_pmos w=1.08u l=0.13u ng=1" in text
+    assert "MP4 p5 Sb VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1" in text
     assert "MN5 X nx VSS vpw sg13_lv_nmos w=0.74u l=0.13u ng=1" in text
     assert "MP5 X nx VDD vnw sg13_lv_pmos w=1.12u l=0.13u ng=1" in text
 

@@ -35,14 +35,7 @@ STEP     = 100
 # ngspice's default truncation tolerance of 7 rather than the 0.15
 # of the arcs decks, which costs twice the time. itl4 bounds the
 # Newton iterations of a time point.
-#
-# The operating point goes straight to gmin stepping (noopiter).
-# From the all-zero start the direct Newton attempt never converged
-# on the block, and with the static lugs_mux2_1 it ended on a
-# singular matrix at a multiplexer's nx that gmin stepping then
-# solved. A singular matrix in gmin stepping or in the transient
-# still fails the run.
-OPTIONS  = f".option noinit noopiter klu method=gear reltol=1e-3 trtol=7 itl4=10 seed={SEED}"
+OPTIONS  = f".option noinit klu method=gear reltol=1e-3 trtol=7 itl4=10 seed={SEED}"
 
 # Sample levels as shares of VDD, and the reach beyond the rails
 # that marks a waveform as unsound

@@ -79,11 +79,11 @@ PLANS = {
         Parameter("Wp inner", ("pmos.0",), (840, 960, 1120)),
     ),
     "lugs_mux2_1": (
-        Parameter("Wn select", ("nmos.0",), (640, 740)),
+        Parameter("Wn select", ("nmos.0",), (640,)),
         Parameter("Wp select", ("pmos.0",), (840, 1120)),
         Parameter("Wn inner", ("nmos.1", "nmos.2", "nmos.3", "nmos.4"), (640, 740)),
-        Parameter("Wp at VDD", ("pmos.1", "pmos.4"), (1080, 1120, 1280)),
-        Parameter("Wp at nx", ("pmos.2", "pmos.3"), (1080, 1120)),
+        Parameter("Wp at VDD", ("pmos.1", "pmos.4"), (1000, 1120, 1280)),
+        Parameter("Wp at nx", ("pmos.2", "pmos.3"), (840, 1000, 1120)),
     ),
 }
 

@@ -20,7 +20,7 @@ ROWS    = sizing.read_rows("lugs_nor2_1", os.path.join(ROOT, sizing.LIMITS))
 
 
 def figures(**change):
-    values = dict(qcrit=20.0, qcrit_misses=0, energy=3.6e-15, leakage=40e-12, delay=60e-12,
+    values = dict(qcrit=20.0, qcrit_misses=0, open_misses=0, energy=3.6e-15, leakage=40e-12, delay=60e-12,
                   qcrit_ratio=1.02, energy_ratio=1.05, leakage_ratio=1.0, delay_ratio=1.1)
     values.update(change)
     return sizing.Figures(**values)
@@ -87,11 +87,32 @@ def test_a_point_that_misses_a_row_at_the_slow_corner_only_is_refused():
     assert sizing.failures(slow_only, ROWS, CORNERS) == ["leakage_ratio_nor2_1 at slow_1p08V_125C"]
 
 
-def test_a_point_with_a_miss_never_meets_the_charge_rows():
-    missed = point("missed", qcrit_misses=1, qcrit_ratio=1.3, energy_ratio=0.9)
+def test_a_point_with_an_open_miss_never_meets_the_charge_rows():
+    missed = point("missed", qcrit_misses=1, open_misses=1, qcrit_ratio=1.3, energy_ratio=0.9)
     clean = point("clean", energy_ratio=1.1)
     assert sizing.choose([missed, clean], ROWS, CORNERS).point is clean
     assert "qcrit_ratio_nor2_1 at typ_1p20V_25C" in sizing.failures(missed, ROWS, CORNERS)
+
+
+def test_a_miss_without_an_upset_keeps_the_ratio_and_fails_only_the_miss_row():
+    bounded = point("bounded", qcrit_misses=1, open_misses=0, qcrit_ratio=1.3)
+    assert sizing.failures(bounded, ROWS, CORNERS) == ["qcrit_misses_nor2_1 at typ_1p20V_25C",
+                                                       "qcrit_misses_nor2_1 at slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_that_no_point_meets_is_reported_and_the_other_rows_choose(order):
+    cheap = point("cheap", qcrit_misses=1, qcrit_ratio=0.99, energy_ratio=1.0)
+    costly = point("costly", qcrit_misses=1, qcrit_ratio=1.02, energy_ratio=1.2)
+    fair = point("fair", qcrit_misses=1, qcrit_ratio=1.01, energy_ratio=1.1)
+    choice = sizing.choose([cheap, costly, fair][::order], ROWS, CORNERS)
+    assert choice.point is fair and not choice.met and not choice.charge_only
+    assert choice.failed == ["qcrit_misses_nor2_1 at typ_1p20V_25C", "qcrit_misses_nor2_1 at slow_1p08V_125C"]
+    plan = sizing.PLANS["lugs_nor2_1"]
+    widths = sizing.spec_of(plan, [parameter.values[0] for parameter in plan])
+    text = sizing.summary("lugs_nor2_1", plan, dataclasses.replace(
+        choice, point=dataclasses.replace(fair, widths=widths)), ROWS, CORNERS)
+    assert "No point of the search meets qcrit_misses_nor2_1" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -106,7 +127,7 @@ def test_without_a_point_meeting_every_row_the_charge_rows_win_and_the_misses_ar
     costly = point("costly", qcrit_ratio=1.05, energy_ratio=1.2)
     costlier = point("costlier", qcrit_ratio=1.08, energy_ratio=1.3)
     choice = sizing.choose([fast, costlier, costly], ROWS, CORNERS)
-    assert choice.point is costly and not choice.met
+    assert choice.point is costly and not choice.met and choice.charge_only
     assert choice.failed == ["energy_ratio_nor2_1 at typ_1p20V_25C", "energy_ratio_nor2_1 at slow_1p08V_125C"]
     plan = sizing.PLANS["lugs_nor2_1"]
     widths = sizing.spec_of(plan, [parameter.values[0] for parameter in plan])
@@ -127,7 +148,8 @@ def test_no_point_reaching_the_kit_charge_or_an_empty_search_fails():
 
 @pytest.mark.parametrize("change", [{"delay": None}, {"delay": math.nan}, {"energy": -3.5e-15}, {"energy": 0.0},
                                     {"energy_ratio": "1.0"}, {"leakage_ratio": math.inf}, {"qcrit_misses": -1},
-                                    {"qcrit_misses": None}, {"delay_ratio": True}])
+                                    {"qcrit_misses": None}, {"delay_ratio": True}, {"open_misses": None},
+                                    {"open_misses": 2, "qcrit_misses": 1}])
 def test_a_missing_or_garbled_figure_fails(change):
     with pytest.raises(sizing.SizingError):
         sizing.choose([point("good"), point("bad", **change)], ROWS, CORNERS)

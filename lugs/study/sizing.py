@@ -152,9 +152,14 @@ def read_rows(cell, path=LIMITS):
 
 @dataclass
 class Figures:
-    """One netlist at one corner; charge in fC, energy in J, leakage in W and delay in s."""
+    """One netlist at one corner; charge in fC, energy in J, leakage in W and delay in s.
+
+    open_misses counts the misses other than "no upset up to 1000 fC",
+    each of which leaves the least critical charge unknown.
+    """
     qcrit:         float = None
     qcrit_misses:  int = 0
+    open_misses:   int = None
     energy:        float = None
     leakage:       float = None
     delay:         float = None
@@ -173,9 +178,10 @@ class Point:
 
 @dataclass
 class Choice:
-    point:  Point
-    met:    bool
-    failed: list
+    point:       Point
+    met:         bool
+    failed:      list
+    charge_only: bool = False
 
 
 def checked(point, corners):
@@ -189,9 +195,12 @@ def checked(point, corners):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
                     or value <= 0:
                 raise SizingError(f"{point.label}: {name} at {corner} is {value!r}, not a positive number")
-        if not isinstance(figures.qcrit_misses, int) or isinstance(figures.qcrit_misses, bool) \
-                or figures.qcrit_misses < 0:
-            raise SizingError(f"{point.label}: miss count at {corner} is {figures.qcrit_misses!r}")
+        for name in ("qcrit_misses", "open_misses"):
+            value = getattr(figures, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                raise SizingError(f"{point.label}: {name} at {corner} is {value!r}")
+        if figures.open_misses > figures.qcrit_misses:
+            raise SizingError(f"{point.label}: {figures.open_misses} open misses of {figures.qcrit_misses} at {corner}")
     return point
 
 
@@ -203,7 +212,7 @@ def failures(point, rows, corners):
             continue
         for corner in corners:
             value = getattr(point.corners[corner], row.figure)
-            if row.figure == "qcrit_ratio" and point.corners[corner].qcrit_misses:
+            if row.figure == "qcrit_ratio" and point.corners[corner].open_misses:
                 value = None
             if not row.met(value):
                 found.append(f"{row.name} at {corner}")
@@ -214,20 +223,27 @@ def worst_energy(point, corners):
     return max(point.corners[corner].energy_ratio for corner in corners)
 
 
+# A row that no point of the grid meets cannot choose between them,
+# so the choice is made on the other binding rows and that row is
+# reported as missed. Where no point meets those either, the
+# critical-charge rows win (architecture 7).
+
 def choose(points, rows, corners):
-    """Least energy meeting every binding row, else least energy meeting the critical-charge rows."""
+    """Least energy meeting every binding row that some point meets, else the critical-charge rows."""
     if not points:
         raise SizingError("the search has no point")
     points = [checked(point, corners) for point in points]
-    charge_rows = [row for row in rows if row.figure in ("qcrit_ratio", "qcrit_misses")]
-
-    met = [point for point in points if not failures(point, rows, corners)]
-    charged = [point for point in points if not failures(point, charge_rows, corners)]
-    pool = met or charged
-    if not pool:
+    binding = [row for row in rows if not row.stretch]
+    reachable = [row for row in binding if any(not failures(point, [row], corners) for point in points)]
+    charge_rows = [row for row in reachable if row.figure in ("qcrit_ratio", "qcrit_misses")]
+    if not any(row.figure == "qcrit_ratio" for row in charge_rows):
         raise SizingError("no point reaches the kit cell's least critical charge at every corner")
+
+    met = [point for point in points if not failures(point, reachable, corners)]
+    pool = met or [point for point in points if not failures(point, charge_rows, corners)]
     best = min(pool, key=lambda point: (worst_energy(point, corners), point.label))
-    return Choice(best, bool(met), failures(best, rows, corners))
+    failed = failures(best, rows, corners)
+    return Choice(best, not failed, failed, not met)
 
 
 # --------------------------------------------------------------
@@ -341,10 +357,13 @@ def measure(target, corner, header, folder, reference=None):
     if not result.arcs or not result.leakage:
         raise SizingError(f"{target.label} at {corner}: the energy bench gave no arc or no leakage")
     slowest = energy.slowest(result)
-    figures = Figures(least[1].charge if least else None, len(misses), slowest.cycle, result.mean_leakage,
-                      slowest.slowest)
+    opened = [key for key in misses if searches[key].reason != search.NO_UPSET]
+    figures = Figures(least[1].charge if least else None, len(misses), len(opened), slowest.cycle,
+                      result.mean_leakage, slowest.slowest)
     if reference is None:
         figures.qcrit_ratio = figures.energy_ratio = figures.leakage_ratio = figures.delay_ratio = 1.0
+        if opened:
+            raise SizingError(f"{target.label} at {corner}: {len(opened)} searches of the kit cell give no charge")
     else:
         own, theirs = reference
         figures.qcrit_ratio = figures.qcrit / theirs.qcrit if figures.qcrit and theirs.qcrit else None
@@ -494,9 +513,11 @@ def summary(cell, plan, choice, rows, corners):
                           for parameter in plan)
     energy_text = ", ".join(f"{choice.point.corners[corner].energy_ratio:.3f} at {corner}" for corner in corners)
     text = f"The chosen widths of {cell} are {widths}, with an energy ratio of {energy_text}."
-    if not choice.met:
+    if choice.charge_only:
         text += (" No point meets every binding row, so the critical-charge rows win and the chosen point "
                  f"misses {', '.join(choice.failed)}.")
+    elif not choice.met:
+        text += f" No point of the search meets {', '.join(choice.failed)}, so the choice holds the other rows."
     goals = [row for row in rows if row.stretch and row.figure == "energy_ratio"]
     for goal in goals:
         reached = all(goal.met(choice.point.corners[corner].energy_ratio) for corner in corners)

@@ -357,8 +357,9 @@ def mux2():
                     inputs=("A0", "A1", "S"), outputs=("X",), nodes={"X": "high", "nx": "low"},
                     logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
                            ("or", "X", "pick0", "pick1")],
-                    sizing="Wn 0.74 and Wp 1.12 um on every finger; the output inverter equals the kit mux2's, "
-                           "and the inner stages take the same until their own widths are chosen")
+                    sizing="output inverter Wn 0.74 and Wp 1.12 um, the kit mux2's; select inverter Wn 0.64 and "
+                           "Wp 0.84 um, complex gate Wn 0.64 um and Wp 1.12 um at VDD and 1.0 um at nx, the least "
+                           "energy per cycle of its sizing search that meets its study rows at both corners")
     c0, c1, c3, c6 = (recipe.column(index) for index in (0, 1, 3, 6))
 
     # Left end: S pad of the NMOS inverter, Sb pad beside it, and
@@ -376,12 +377,13 @@ def mux2():
     nx_pads = recipe.gate(4) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
     outer = PMOS_LANE + CLEAR
 
-    recipe.nmos = Row(740,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "A1", "S", "nx"],
+    recipe.nmos = Row(640,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "A1", "S", "nx"],
                       bare=("n1", "n3"), lift={1: NMOS_JOG_LIFT, 5: NMOS_JOG_LIFT},
-                      pads={0: s_nmos, 1: sb_nmos, 2: a0_nmos, 3: a1, 4: s, 5: nx_pads})
+                      pads={0: s_nmos, 1: sb_nmos, 2: a0_nmos, 3: a1, 4: s, 5: nx_pads}, widths={5: 740})
     recipe.pmos = Row(1120, ["Sb", "VDD", "p4", "nx", "p5", "VDD", "X"], ["S", "S", "A0", "A1", "Sb", "nx"],
                       bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
-                      pads={0: sb_left, 1: sb_left, 2: a0_pmos, 3: a1, 4: sb_right, 5: nx_pads})
+                      pads={0: sb_left, 1: sb_left, 2: a0_pmos, 3: a1, 4: sb_right, 5: nx_pads},
+                      widths={0: 840, 2: 1000, 3: 1000})
     recipe.wires = [("Sb", [(c0, "N"), (c0, "P")]),
                     ("Sb", [(c0, NMOS_JOG), (sb_nmos, NMOS_JOG), (sb_nmos, "npad")]),
                     ("Sb", [(c0, PMOS_JOG), (sb_left, PMOS_JOG), (sb_left, outer), (sb_right, outer),

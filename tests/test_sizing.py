@@ -277,3 +277,9 @@ def test_a_variant_is_never_written_to_the_default_build():
     result = subprocess.run([sys.executable, "-m", "lugs.generate", "--widths", "740,1120", "lugs_inv_1"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2 and "other than build/gds" in result.stderr
+
+
+@pytest.mark.parametrize("cell", [name for name, recipe in RECIPES.items() if recipe.nmos and recipe.pmos])
+def test_every_cdl_carries_the_widths_that_its_recipe_draws(cell):
+    text = read_cdl(cell)
+    assert sizing.variant_schematic(text, RECIPES[cell], {}) == text

@@ -204,9 +204,10 @@ def test_one_changed_gate_changes_the_drawing():
 # --------------------------------------------------------------
 
 def test_the_nand2_devices_are_listed_row_by_row():
+    pmos = RECIPES["lugs_nand2_1"].pmos.width
     assert recipes.devices(variant("lugs_nand2_1", VARIANTS["lugs_nand2_1"])) == [
         Device("nmos", 0, "B", "VSS", "n1", 740), Device("nmos", 1, "A", "n1", "Y", 640),
-        Device("pmos", 0, "B", "VDD", "Y", 1120), Device("pmos", 1, "A", "Y", "VDD", 1120)]
+        Device("pmos", 0, "B", "VDD", "Y", pmos), Device("pmos", 1, "A", "Y", "VDD", pmos)]
 
 
 @pytest.mark.parametrize("name", ["lugs_mux2_1", "lugs_nand2_1"])

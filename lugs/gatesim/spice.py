@@ -35,7 +35,14 @@ STEP     = 100
 # ngspice's default truncation tolerance of 7 rather than the 0.15
 # of the arcs decks, which costs twice the time. itl4 bounds the
 # Newton iterations of a time point.
-OPTIONS  = f".option noinit klu method=gear reltol=1e-3 trtol=7 itl4=10 seed={SEED}"
+#
+# The operating point goes straight to gmin stepping (noopiter). From
+# the all-zero start the direct Newton attempt on the block ends on a
+# singular matrix at the bare p4 node of a multiplexer, between two
+# off PMOS, which bench.check_output fails although gmin stepping
+# then solves the point. A singular matrix in gmin stepping or in the
+# transient still fails the run.
+OPTIONS  = f".option noinit noopiter klu method=gear reltol=1e-3 trtol=7 itl4=10 seed={SEED}"
 
 # Sample levels as shares of VDD, and the reach beyond the rails
 # that marks a waveform as unsound

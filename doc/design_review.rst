@@ -146,12 +146,14 @@ DR-15 of the design review. Their state is given in the following table.
        accept ever smaller devices, so that critical charge falls below
        the kit's.
      - Fixed. The critical-charge benches drive every netlist at the kit
-       cell's own FO4 load, and the sizing sweep of lugs_inv_1 chooses the
-       widths of least energy whose least critical charge at that load is
-       at least the kit inverter's.
-     - signoff's qcrit_ratio rows of each central cell at both corners.
-       ``make sizing`` runs the sweep outside CI, and
-       ``tests/test_sizing.py`` holds its choice to both bounds.
+       cell's own FO4 load, and each logic cell has its own sizing search
+       at that load, which chooses the widths of least energy that meet the
+       cell's study rows at both corners, its least critical charge at
+       least the kit cell's among them.
+     - signoff's qcrit_ratio rows of each logic cell at both corners.
+       ``make sizing`` runs the searches outside CI, and
+       ``tests/test_sizing.py`` holds the choice to each row just inside
+       and just past its limit.
    * - DR-13 (case 2)
      - Same-sense node pairs of the DICE and BCDMR cells may sit at
        minimum Activ space, and a strike on one node at a time never
@@ -334,8 +336,9 @@ Their state is given in the following table.
        masked and never upsets, a masked one that upsets at 6 fC, and a
        forced operating point that ngspice cannot solve, and judges
        outputs just inside and just past 10 % of their rail. signoff's
-       qcrit_misses rows of every logic cell at both corners. The
-       flip-flop's row stands in signoff/pending.
+       qcrit_misses rows of every logic cell at both corners. The row of
+       lugs_mux2_1 stands in signoff/pending, with its one strike that is
+       not masked and never upsets, and so does the flip-flop's.
    * - DR-21
      - The flip-flop study at three builds, two corners and the shared
        strike takes about 30 minutes on 2 cores, against 6 minutes planned

@@ -145,20 +145,32 @@ largest output excursion of its top trial, and is counted as qcrit_masked
 apart from qcrit_misses. An operating point that ngspice cannot solve, or
 an output level that is not printed, fails the bench.
 
-lugs_mux2_1 is the cell with masked node-states. Its select inverter drives
-Sb, and Sb is struck once in each of the eight input states. With the
-inputs taken in the order A0, A1, S, six of these strikes give no upset up
-to 1000 fC. Five of them are masked, the n-strikes in states 000 and 010
-and the p-strikes in states 001, 011 and 111. The n-strike in state 110 is
-not masked, so it counts in qcrit_misses. With Sb forced to 0 and S at 0,
-neither branch of the complex gate conducts, nx is held only by the
-leakage of the off devices, and the operating point leaves it high, so X
-falls. The same node-state holds its level through a strike, because nx
-keeps its charge for the few hundred picoseconds that Sb stays low. In
-state 001 nx floats as well, and leakage leaves it on the side that keeps
-X. sg13g2_mux2_1 has the same six strikes on its select inverter's output
-without an upset, and the forced operating points mark the same five of
-them masked and the same state 110 not masked, at both corners.
+lugs_mux2_1 is the cell with masked node-states. Its select inverter
+drives Sb, and Sb is struck once in each of the eight input states. With
+the inputs taken in the order A0, A1, S, six of these strikes give no
+upset up to 1000 fC. Five of them are masked, the n-strikes in states 000
+and 010 and the p-strikes in states 001, 011 and 111. The n-strike in
+state 110 is not masked, so it counts in qcrit_misses. Its select gate
+pulls nx up through (S and A0) or (Sb and A1), as sg13g2_mux2_1 does,
+which is right only while Sb is the inverse of S. With Sb forced to 0 and
+S at 0 neither network conducts, nx is held only by the leakage of the
+off devices, and the operating point leaves it high, so X falls. A strike
+holds nx for the few hundred picoseconds that Sb stays low, so it does
+not upset. In state 001 nx floats as well, and leakage leaves it on the
+side that keeps X. sg13g2_mux2_1 has the same six strikes without an
+upset, and its forced operating points mark the same five masked and the
+same state 110 not masked, at both corners.
+
+A select gate whose pull-up is the dual of its pull-down, (A0 or Sb) in
+series with (A1 or S), drives nx whatever level a strike leaves on Sb.
+It was drawn at commit 6044f54 and studied there with ``signoff run
+signoff/lugs.toml --only spec``. It has no miss, and its Sb strike in state
+110 upsets at 32.5 fC at typ_1p20V_25C and 28.2 fC at slow_1p08V_125C. Its
+middle node swings on the A0 arc. Its sizing search at commit 8709b5e was
+stopped after 12 of its 48 points, and at those 12 widths the energy ratio
+was 1.20 to 1.25 and the slow-corner leakage ratio 1.108 to 1.170, over the
+rows of 1.15 and 1.10. lugs_mux2_1 therefore keeps the
+kit's form, and its one miss stands in signoff/pending.
 
 3 Critical charge
 =================
@@ -233,33 +245,183 @@ corners.
 7 Sizing
 ========
 
-The sizing sweep (``make sizing``) draws lugs_inv_1 at 104 pairs of
-widths, with Wn from 0.64 um to 0.78 um and Wp from 0.88 um to 1.44 um.
-Each pair is extracted with signoff and measured at typ_1p20V_25C at the
-kit inverter's FO4 load of 11.47 fF. Wn cannot go below 0.64 um, where the
-output column of the template holds only one contact, nor above the
-template's 0.78 um. The least critical charge is that of the n-diffusion
-strike on the high output, so it follows Wp and reaches the kit inverter's
-25.53 fC at Wp 1.12 um, while no pair is slower than 1.17 times the kit
-inverter.
+Each logic cell has its own width search at the kit cell's FO4 load
+(``make sizing CELL=CELL``, ``python3 -m lugs.study.sizing``). The search
+draws the cell at every point of a fixed grid of widths, writes a copy of
+the cell's CDL with each device at the width of the gate that draws it,
+and extracts the variant with ``signoff extract`` against that copy, so
+that LVS holds every device to its drawn width. The study's strike and
+energy benches then run on the variant and on the kit cell at both CI
+corners, one ngspice thread a run. A parameter of the grid sets a whole
+row or single gates, so that the devices of a stack or of an inner stage
+take their own widths. The bounds are the cell's own study rows of the
+specification, read from the locked limits, so the search holds the same
+figures to the same numbers as signoff. The chosen point is the one of
+least energy ratio, at its worse corner, among the points that meet every
+binding row at both corners.
 
-The pair of least energy that meets both bounds is Wn 0.64 um and Wp
-1.12 um, at 1.019 times the kit inverter's energy per cycle against 1.058
-at the kit's own widths. Its critical charge agrees with the kit
-inverter's only within the 0.2 % bracket of the search, so it meets the
-bound with no margin. lugs_inv_1 takes these widths. The row "recipe
-widths" of the table below gives the widths that the recipe held when the
-sweep ran.
+The widths run from 0.64 um, where a signal column of the template still
+holds two contacts, to the template's NMOS_WIDTH_MAX of 0.78 um and up to
+1.44 um for the PMOS. No cell has a gate longer than 0.13 um. lugs_oai21_1
+met its leakage row with narrower devices, so the kit o21ai's 0.15 um
+gates were not needed.
 
-lugs_nand2_1 and lugs_aoi21_1 keep Wn 0.74 um. In a trial build of commit
-f1a39f9 with Wn 0.64 um in all three recipes and CDLs, ``signoff run
-signoff/lugs.toml --only spec`` gave these two cells a critical-charge ratio
-of 0.922 and 0.999 against the kit cells, under the bound of 1.0. The sweep itself covers only the
-inverter.
+The chosen widths and their ratios to the kit cell are given in the
+following table. The energy, leakage and delay ratios are those of the
+study rows. The stretch row energy_goal asks for an energy ratio of at
+most 1.0.
 
-.. include:: hardening/sizing.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 10 10 10 10 8
 
-.. image:: hardening/sizing.png
+   * - cell
+     - chosen widths (um)
+     - points
+     - Qcrit typ, slow
+     - energy typ, slow
+     - leakage typ, slow
+     - delay typ, slow
+     - goal
+   * - lugs_inv_1
+     - Wn 0.64, Wp 1.12
+     - 104
+     - 1.000, 1.000
+     - 1.019, 1.019
+     - 0.964, 0.962
+     - 1.103, 1.126
+     - missed
+   * - lugs_nand2_1
+     - Wn 0.76, Wp 0.96
+     - 35
+     - 1.007, 1.004
+     - 0.958, 0.958
+     - 0.898, 0.898
+     - 1.105, 1.117
+     - met
+   * - lugs_aoi21_1
+     - Wn 0.64, Wp 1.16
+     - 35
+     - 1.016, 1.013
+     - 0.989, 0.989
+     - 0.998, 0.994
+     - 1.147, 1.165
+     - met
+   * - lugs_nor2_1
+     - Wn 0.64, Wp 1.28 on A at VDD and 1.04 on B at Y
+     - 36
+     - 1.003, 1.001
+     - 1.013, 1.017
+     - 1.002, 0.972
+     - 1.111, 1.135
+     - missed
+   * - lugs_oai21_1
+     - Wn 0.64, Wp 1.04
+     - 25
+     - 1.018, 1.007
+     - 0.849, 0.853
+     - 1.011, 0.821
+     - 1.118, 1.120
+     - met
+   * - lugs_inv_4
+     - Wn 4 x 0.72, Wp 4 x 1.13
+     - 24
+     - 1.003, 1.000
+     - 0.947, 0.947
+     - 0.999, 0.999
+     - 1.011, 1.014
+     - met
+   * - lugs_buf_2
+     - first stage Wn 0.64, Wp 1.12, output stage 2 x 0.74 and 2 x 1.12
+     - 9
+     - 1.053, 1.042
+     - 0.946, 0.947
+     - 1.022, 1.029
+     - 0.978, 0.975
+     - met
+   * - lugs_mux2_1
+     - select inverter Wn 0.64, Wp 0.84, complex gate Wn 0.64, Wp 1.12 at VDD and 1.00 at nx, output inverter
+       0.74 and 1.12
+     - 36
+     - 1.010, 1.004
+     - 1.126, 1.136
+     - 1.001, 1.004
+     - 1.114, 1.126
+     - missed
+
+The critical charge decides each choice. In lugs_inv_1, lugs_nor2_1 and
+lugs_inv_4 the least critical charge is the n-diffusion strike on the high
+output, which the PMOS restore, so Wp cannot fall and the energy follows.
+lugs_inv_1 needs Wp 1.12 um to reach the kit inverter's 25.53 fC, and with
+Wn at the template's least width of 0.64 um its energy ratio stays at
+1.019. lugs_nor2_1 restores its high output through the PMOS stack, whose
+device at Y adds to the output's capacitance and whose device at VDD does
+not. The stack of 1.28 um at VDD and 1.04 um at Y keeps the critical
+charge with less output capacitance than two devices of 1.12 um, and
+lowers the energy ratio from 1.034 to 1.013, short of the goal. In
+lugs_nand2_1 the least is the p-diffusion strike on the low output,
+restored through the NMOS stack, so Wn rises to 0.76 um while Wp falls to
+0.96 um. lugs_inv_4 and lugs_oai21_1 met their failing rows, a critical
+charge 0.2 % short and a leakage 0.4 % over, with the smaller energy that
+the narrower devices bring. lugs_mux2_1 met its energy and leakage rows
+with the narrower select inverter and inner NMOS of the kit mux2 and a
+PMOS stack of 1.12 um at VDD and 1.0 um at nx, whose least critical
+charge, the n-strike on n1 in state 101, is restored through that stack.
+Every point of its search keeps the one Sb strike that is not masked and
+never upsets, so no point meets qcrit_misses_mux2_1 and the choice holds
+its other rows. Several choices meet the critical-charge row
+with the least margin that the 0.2 % bracket of the search can show, which
+the table gives as 1.000.
+
+Each search of lugs_inv_1, lugs_nand2_1, lugs_aoi21_1, lugs_oai21_1,
+lugs_inv_4 and lugs_buf_2 also measured the widths that the recipe held
+before it. At those widths its four ratios at both corners agree with
+those of signoff's study benches at commit 4e517c8 within 0.00001, among
+them lugs_inv_4's critical-charge ratios of 0.9986 and 0.9972 and
+lugs_oai21_1's leakage ratio of 1.104, so the search and signoff measure
+the same figures. The grid of lugs_nor2_1 holds no point at its former
+widths.
+
+The table and plot of each search follow, each from the run that it names.
+
+.. include:: hardening/sizing/lugs_inv_1.rst
+
+.. image:: hardening/sizing/lugs_inv_1.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_nand2_1.rst
+
+.. image:: hardening/sizing/lugs_nand2_1.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_aoi21_1.rst
+
+.. image:: hardening/sizing/lugs_aoi21_1.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_nor2_1.rst
+
+.. image:: hardening/sizing/lugs_nor2_1.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_oai21_1.rst
+
+.. image:: hardening/sizing/lugs_oai21_1.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_inv_4.rst
+
+.. image:: hardening/sizing/lugs_inv_4.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_buf_2.rst
+
+.. image:: hardening/sizing/lugs_buf_2.png
+   :width: 90 %
+
+.. include:: hardening/sizing/lugs_mux2_1.rst
+
+.. image:: hardening/sizing/lugs_mux2_1.png
    :width: 90 %
 
 8 Well-lift model
@@ -535,8 +697,10 @@ The compact models have no substrate and no well. A strike in this bench
 is a current between a node and its rail, and no part of the circuit sees
 where a tap is. The rings therefore cannot change the critical charge of a
 single node here, and the LUGS cell and its unringed build give the same
-figures. The kit cell has the same device widths, so the small differences
-from it come from the extracted wiring capacitance of each layout.
+figures within the 0.2 % bracket of the search, as the tables of section 3
+show. The differences from the kit cell come from the device widths that
+each cell's sizing search chose and from the extracted wiring capacitance
+of each layout.
 
 The spacing figures stand for what the bench cannot simulate. A tap near
 a diffusion collects the carriers that a strike leaves in the substrate or

@@ -322,7 +322,7 @@ The study benches print the onset charge of the LUGS cell, its unringed
 build and the kit cell with the nominal constants, and signoff prints
 their ratio against the specification's stretch goal of 10. The figures
 of this section come from ``make well WORKERS=3``, which runs ``python3 -m
-lugs.study.well --workers 3``, at commit a0ea731, at the typical corner.
+lugs.study.well --workers 3``, at commit bf3f51e, at the typical corner.
 
 The ties of the NMOS of lugs_inv_1 with the nominal constants are given in
 the following table. The unringed build keeps the VSS rail strip alone, so
@@ -377,40 +377,40 @@ following table.
      - 24.00
      - 2.84
    * - lugs_nand2_1
-     - 55.37
-     - 33.29
+     - 52.27
+     - 32.41
      - 24.99
-     - 1.66
+     - 1.61
    * - lugs_aoi21_1
-     - 44.47
-     - 33.06
+     - 44.04
+     - 32.97
      - 20.07
-     - 1.35
+     - 1.34
    * - lugs_nor2_1
-     - 64.81
-     - 33.01
+     - 61.01
+     - 32.97
      - 24.99
-     - 1.96
+     - 1.85
    * - lugs_oai21_1
-     - 49.69
-     - 33.15
+     - 47.77
+     - 33.06
      - 28.13
-     - 1.50
+     - 1.45
    * - lugs_inv_4
-     - 56.16
+     - 55.37
      - 32.78
      - 24.82
-     - 1.71
+     - 1.69
    * - lugs_buf_2
-     - 56.55
+     - 58.00
      - 32.92
      - 24.85
-     - 1.72
+     - 1.76
    * - lugs_mux2_1
-     - 29.46
-     - 28.40
+     - 27.73
+     - 26.96
      - 25.53
-     - 1.04
+     - 1.03
 
 The ratio to the unringed build at each end of the ranges, with the other
 constants nominal, is given in the following table.
@@ -432,47 +432,47 @@ constants nominal, is given in the following table.
      - 2.83
      - 2.86
    * - lugs_nand2_1
-     - 1.66
-     - 2.83
-     - 1.72
-     - 1.93
-     - 1.49
-   * - lugs_aoi21_1
-     - 1.35
-     - 2.26
-     - 1.38
-     - 1.53
-     - 1.23
-   * - lugs_nor2_1
-     - 1.99
+     - 1.57
      - 3.17
-     - 1.97
-     - 2.24
-     - 1.78
-   * - lugs_oai21_1
-     - 1.50
-     - 2.54
-     - 1.55
+     - 1.66
+     - 1.85
+     - 1.45
+   * - lugs_aoi21_1
+     - 1.34
+     - 2.13
+     - 1.37
+     - 1.52
+     - 1.21
+   * - lugs_nor2_1
+     - 1.88
+     - 2.45
+     - 1.87
+     - 2.10
      - 1.69
-     - 1.38
+   * - lugs_oai21_1
+     - 1.45
+     - 2.67
+     - 1.49
+     - 1.64
+     - 1.33
    * - lugs_inv_4
-     - 1.71
-     - 2.73
-     - 1.43
-     - 1.72
-     - 1.72
+     - 1.69
+     - 2.71
+     - 1.42
+     - 1.69
+     - 1.69
    * - lugs_buf_2
-     - 1.72
+     - 1.76
      - 2.75
-     - 1.43
-     - 1.72
-     - 1.72
+     - 1.48
+     - 1.76
+     - 1.76
    * - lugs_mux2_1
-     - 1.04
-     - no figure
+     - 1.03
+     - 1.41
      - 1.02
      - 1.03
-     - 1.05
+     - 1.04
 
 The stretch goal of 10 is not met. The rings help most where a device
 faces all four strips of its ring. The NMOS of lugs_inv_1 is tied to the
@@ -483,49 +483,69 @@ falls from 1072 Ohm to 147 Ohm, and its least onset rises from 37.10 fC to
 305.82 fC.
 
 A side strip ties only the outermost devices of a row, because the other
-devices see it through Activ. An inner NMOS keeps the rail and mid strips,
-about 690 Ohm, where each NMOS of the unringed build has 1130 Ohm to
-1190 Ohm. Such a device sets the least onset of lugs_aoi21_1, lugs_inv_4
-and lugs_buf_2. The ratios of lugs_inv_4 and lugs_buf_2, 1.71 and 1.72,
+devices see it through Activ. In lugs_aoi21_1, lugs_oai21_1, lugs_inv_4
+and lugs_buf_2 an inner NMOS keeps only the rail and mid strips, 674 Ohm
+to 737 Ohm, where each NMOS of their unringed builds has 1134 Ohm to
+1187 Ohm. Such a device sets the least onset of lugs_aoi21_1, lugs_inv_4
+and lugs_buf_2. The ratios of lugs_inv_4 and lugs_buf_2, 1.69 and 1.76,
 follow the body resistances of the devices that set the two onsets,
-1187 Ohm in the unringed build against 691 Ohm.
+1187 Ohm and 1186 Ohm in the unringed builds against 702 Ohm and 674 Ohm.
+The inner NMOS of lugs_buf_2 also faces 0.10 um of a side strip past its
+narrower neighbour. That tie is 26 kOhm and lowers its body by 3 %.
 
 In a series stack the onset rises less than the body resistance falls.
 The struck device's source is then the node inside the stack, which the
 strike pulls along through the device when it is on, so part of the lift
-comes from the source side. In lugs_nand2_1 and lugs_nor2_1 each device
-faces one side strip and its body falls from 1187 Ohm to 500 Ohm, yet the
-ratios are 1.66 and 1.96. lugs_aoi21_1 and lugs_oai21_1 reach 1.35 and
-1.50. lugs_mux2_1 is the extreme case at 1.04. Its least onset is a strike
-on nx in state 101 on the NMOS with gate A0, whose source n1 is held by no
-other device in that state and follows nx down, so the body resistance
-barely moves the onset. Against the kit cells, whose NMOS are tied only to
-the VSS rail strip 0.40 um to 0.55 um away, the LUGS cells need 1.15
-(lugs_mux2_1) to 3.74 (lugs_inv_1) times the charge.
+comes from the source side. Each NMOS of lugs_nand2_1 faces one side
+strip and its body falls from 1187 Ohm to 490 Ohm, yet its least onset
+rises only from 33.29 fC to 52.27 fC. The least onset of the unringed
+lugs_nand2_1 is a PMOS strike at 32.41 fC, so its ratio is 1.61. The
+bodies of the PMOS stack of lugs_nor2_1 fall from 834 Ohm to 182 Ohm and
+191 Ohm, and its least PMOS onset rises only from 47.91 fC to 61.01 fC,
+which sets the ratio of 1.85. The NMOS of lugs_nor2_1 are in parallel, and
+their least onset rises from 32.97 fC to 71.81 fC, in step with their body
+resistance of 1187 Ohm against 546 Ohm. lugs_aoi21_1 and lugs_oai21_1 reach 1.34 and 1.45.
+lugs_mux2_1 is the extreme case at 1.03. Its least onset is a strike on
+nx in state 101 on the NMOS with gate A0, whose source n1 is held by no
+other device in that state and follows nx down. The body of that NMOS
+falls from 824 Ohm to 544 Ohm and barely moves the onset. Against the kit
+cells, whose NMOS are tied only to the VSS rail strip 0.40 um to 0.55 um
+away, the LUGS cells need 1.09 (lugs_mux2_1) to 3.74 (lugs_inv_1) times
+the charge.
+
+Three searches of the LUGS cells find no onset up to 1000 fC. Each is a
+PMOS strike on the inner node of a PMOS stack, on the device whose source
+is VDD (n1 of lugs_nor2_1, p1 of lugs_oai21_1 and p5 of lugs_mux2_1). The
+least onset is taken over the other strikes.
 
 At an NWell sheet resistance of 2000 Ohm/sq the ratios rise to between
-2.26 and 4.75. The PMOS of the unringed build, tied only to the VDD rail
-strip 0.85 um away, then reaches about 2 kOhm and a PMOS strike sets its
-least onset at 18.9 fC to 19.8 fC, while the ntap ring keeps each LUGS
-cell within 6 % of its nominal onset. At 500 Ohm/sq only lugs_nor2_1
-moves, from 1.96 to 1.99, because its least onset is a PMOS strike and
-every other cell's is an NMOS strike.
+1.41 (lugs_mux2_1) and 4.75 (lugs_inv_1). The PMOS of the unringed build,
+tied only to the VDD rail strip 0.69 um to 1.01 um away, then reach
+1.0 kOhm to 2.4 kOhm, and a PMOS strike sets its least onset at 16.5 fC
+to 24.3 fC. The ntap ring lowers the onset of a LUGS cell by 8 % at most
+(lugs_buf_2, from 58.00 fC to 53.31 fC). At 500 Ohm/sq two cells move.
+The ratio of lugs_nand2_1 falls from 1.61 to 1.57, because the lower
+sheet resistance lifts the PMOS onset of its unringed build above its
+NMOS onset of 33.29 fC. The ratio of lugs_nor2_1 rises from 1.85 to 1.88,
+because its own least onset is a PMOS strike. Every other netlist has its
+least onset at an NMOS strike.
 
-lugs_mux2_1 has no figure at 2000 Ohm/sq. The ngspice run of its unringed
-build for a PMOS strike on X in state 101 reported a singular matrix at
-node p4, which lies between two PMOS that are both off in that state. The
-study counts such a run as failed, so ``make well`` ends with an error.
+Every range end has a figure for every cell, and ``make well`` ends
+without error. At commit a0ea731 the ngspice run of the unringed
+lugs_mux2_1 for a PMOS strike on X in state 101 at 2000 Ohm/sq reported a
+singular matrix at node p4. At bf3f51e that run completes and sets the
+least onset of the build, 19.63 fC.
 
 With an unsalicided tap (79 Ohm/sq) the ratios of lugs_inv_1, lugs_inv_4
-and lugs_buf_2 fall by up to a sixth, to 2.51, 1.43 and 1.43. The mid
+and lugs_buf_2 fall by up to a sixth, to 2.51, 1.42 and 1.48. The mid
 strips carry no contact, so their current runs along the strip to a rail
 contact, 2.45 um at a width of 0.15 um for the NMOS of lugs_inv_1. The
-other cells move by 0.06 at most. A contact on the mid strips would remove
+other cells move by 0.05 at most. A contact on the mid strips would remove
 this weakness. It is not drawn in this release.
 
 A lower forward voltage raises the ratios of the stacked cells and a
-higher one lowers them, by up to 0.28 (lugs_nor2_1, 2.24 at 0.5 V and
-1.78 at 0.7 V). lugs_inv_1, lugs_inv_4, lugs_buf_2 and lugs_mux2_1 move
+higher one lowers them, by up to 0.25 (lugs_nor2_1, 2.10 at 0.5 V and
+1.69 at 0.7 V). lugs_inv_1, lugs_inv_4, lugs_buf_2 and lugs_mux2_1 move
 by 0.02 at most.
 
 9 What the bench cannot show

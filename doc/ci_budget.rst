@@ -301,3 +301,56 @@ the port diodes in the block and the antenna step added.
 
 The whole run took about 12.5 minutes. The faults check now routes the reach
 block once more for the fault lef_gate_area_dropped.
+
+8 Masked node-states and sized cells (issues 18 and 19)
+=======================================================
+
+The figures below are those that ``.ci/run`` printed on a clean clone of
+main at commit 73ba63e with an empty HOME, held to two cores of this
+machine with ``taskset -c 0,1``. The lines are those of architecture
+section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - step
+     - line
+     - measured
+     - status
+   * - install (apt, pip)
+     - 3 min
+     - 3 s
+     - within, the packages were already present
+   * - cells, own checks, LEF, extraction, unringed builds
+     - 1 min
+     - 50 s
+     - within, 6 s, 10 s and 34 s
+   * - characterisation of the logic cells, 2 corners
+     - 2 min
+     - 281 s
+     - over, 144 s at typ_1p20V_25C and 136 s at slow_1p08V_125C
+   * - block, antenna run, gate-level simulation
+     - 4 min
+     - 181 s
+     - within, 29 s, 15 s and 137 s
+   * - unit tests
+     - 4 min
+     - 729 s
+     - over, the density arrays and the DRC of every cell alone and at
+       row ends take most of it
+   * - signoff run with the logic cells' study and the faults
+     - 9 min
+     - 1479 s
+     - over, of which the spec check with the study benches takes
+       1232 s and the faults check 241 s
+
+The whole run took 2723 s, about 45 minutes, within the limit of 60
+minutes. Three steps overrun their lines, and the 9 minutes of margin and
+the 20 minutes planned for the study of the storage cells no longer fit
+beside them, so the split has to be reviewed before lugs_dfrbp_1 joins the
+study.
+
+An earlier run of the same kind at commit 4e517c8, before the sizing
+searches, took 2283 s. Its unit tests took 559 s and its signoff step
+1178 s.

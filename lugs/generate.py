@@ -152,6 +152,8 @@ def gate_widths(name, row, kind):
                           f"0 to {count - 1}")
     widths = [row.gate_width(index) for index in range(count)]
     for index, width in enumerate(widths):
+        if row.gates[index] is None:
+            continue
         fault = finger_fault(f"{kind} gate {index} ({row.gates[index]})", width, limit)
         if fault:
             raise RecipeError(f"{name}: {fault}")
@@ -163,17 +165,29 @@ def gate_widths(name, row, kind):
 # part is the column less Gat.d wide, over Act.a, and a finger
 # narrower than both neighbours leaves a notch of its gate length
 # plus twice Gat.d, over Act.b. Runs of one width merge, so a row of
-# one width is still drawn as a single box.
-def diffusion_boxes(recipe, widths, x0, x1):
-    runs = [(x0, recipe.gate(0), widths[0])]
-    for index, width in enumerate(widths):
-        left = recipe.gate(index)
+# one width is still drawn as a single box. A cut row is drawn as
+# one such piece between each two cuts.
+def diffusion_boxes(recipe, row, widths):
+    cuts = [index for index, gate in enumerate(row.gates) if gate is None]
+    boxes = []
+    for first, last in zip([0] + [cut + 1 for cut in cuts], cuts + [len(row.gates)]):
+        boxes += piece_boxes(recipe, row, widths, first, last)
+    return boxes
+
+
+def piece_boxes(recipe, row, widths, first, last):
+    """Boxes of the diffusion from net first to net last of row."""
+    x0, x1 = recipe.begin(row.at(first)), recipe.end(row.at(last))
+    runs = [(x0, recipe.finger(row, first), widths[first])]
+    for index in range(first, last):
+        left = recipe.finger(row, index)
         right = left + t.GATE_LENGTH
+        width = widths[index]
         runs.append((left, right, width))
-        if index + 1 == len(widths):
+        if index + 1 == last:
             runs.append((right, x1, width))
             continue
-        after, following = recipe.gate(index + 1), widths[index + 1]
+        after, following = recipe.finger(row, index + 1), widths[index + 1]
         step = right + nm("Gat.d") if width < following else after - nm("Gat.d")
         runs += [(right, step, width), (step, after, following)]
 
@@ -194,8 +208,17 @@ def draw_row(drawing, recipe, row, kind):
         raise RecipeError(f"{name}: {kind} row has {len(row.nets)} diffusion nets for {len(row.gates)} gates")
     widths = gate_widths(name, row, kind)
 
+    if row.place and (len(row.place) != len(row.nets) or row.place[0] != 0
+                      or any(b <= a for a, b in zip(row.place, row.place[1:]))):
+        raise RecipeError(f"{name}: {kind} row places its {len(row.nets)} nets on columns {row.place}, "
+                          "which must rise from 0, one for each net")
+    for index, gate in enumerate(row.gates):
+        if gate is None and (index in (0, len(row.gates) - 1) or row.at(index + 1) != row.at(index) + 1
+                             or None in row.gates[index - 1:index + 2:2]):
+            raise RecipeError(f"{name}: {kind} row cuts its diffusion at gate {index}, which is not between "
+                              "two neighbouring inner columns")
     x0 = recipe.start
-    x1 = recipe.end(len(row.nets) - 1)
+    x1 = recipe.end(row.at(len(row.nets) - 1))
     if x0 < t.DEVICE_EDGE or x1 > drawing.width - t.DEVICE_EDGE:
         raise RecipeError(f"{name}: {kind} diffusion {x0}..{x1} nm leaves the device area "
                           f"{t.DEVICE_EDGE}..{drawing.width - t.DEVICE_EDGE} nm")
@@ -205,7 +228,7 @@ def draw_row(drawing, recipe, row, kind):
     else:
         y0 = t.PMOS_BOTTOM
         pad, pad_poly = t.PMOS_PAD, t.PMOS_PAD_POLY
-    for left, right, width in diffusion_boxes(recipe, widths, x0, x1):
+    for left, right, width in diffusion_boxes(recipe, row, widths):
         drawing.box("Activ", left, y0, right, y0 + width)
     ends = {}
 
@@ -214,8 +237,9 @@ def draw_row(drawing, recipe, row, kind):
     for index, net in enumerate(row.nets):
         if net in row.bare:
             continue
-        x = recipe.column(index)
-        y1 = y0 + min(widths[max(index - 1, 0):index + 1])
+        x = recipe.site(row, index)
+        y1 = y0 + min(widths[side] for side in (index - 1, index)
+                      if 0 <= side < len(row.gates) and row.gates[side] is not None)
         if kind == "nmos":
             lo, hi = y0 + nm("Cnt.c"), min(y1 - nm("Cnt.c"), t.NMOS_CONTACT_TOP)
         else:
@@ -254,7 +278,9 @@ def draw_row(drawing, recipe, row, kind):
     # one finger overrides the net's pad.
     pads = set()
     for index, net in enumerate(row.gates):
-        left = recipe.gate(index)
+        if net is None:
+            continue
+        left = recipe.finger(row, index)
         right = left + t.GATE_LENGTH
         if index not in row.pads and net not in recipe.pads:
             raise RecipeError(f"{name}: gate {net} of the {kind} row has no pad")

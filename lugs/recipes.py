@@ -19,7 +19,10 @@ PAD_PITCH = PAD_POLY + nm("Gat.b")
 
 
 # A gate listed in widths takes its own width in nm; every other
-# gate of the row takes the row's width.
+# gate of the row takes the row's width. A gate of None cuts the
+# diffusion between its two columns. A row with place puts its nets
+# on those columns of the recipe, so a net that skips columns holds
+# their diffusion, and the gate right of it moves with the next net.
 
 @dataclass
 class Row:
@@ -31,9 +34,14 @@ class Row:
     cap:    dict = field(default_factory=dict)
     pads:   dict = field(default_factory=dict)
     widths: dict = field(default_factory=dict)
+    place:  tuple = ()
 
     def gate_width(self, index):
         return self.widths.get(index, self.width)
+
+    def at(self, index):
+        """Recipe column of the net index."""
+        return self.place[index] if self.place else index
 
 
 @dataclass(frozen=True)
@@ -82,6 +90,18 @@ class Recipe:
         """Right edge of the diffusion when column index is the last."""
         return self.column(index) + self.space.get(index, 0) - self.front(index) + COLUMN_END
 
+    def begin(self, index):
+        """Left edge of the diffusion when column index is the first."""
+        return self.column(index) - self.front(index) - COLUMN_END
+
+    def site(self, row, index):
+        """Centre of the contact column of net index of row."""
+        return self.column(row.at(index))
+
+    def finger(self, row, index):
+        """Left edge of gate index of row."""
+        return self.gate(row.at(index + 1) - 1)
+
 
 def devices(recipe):
     """One Device for each gate, NMOS row then PMOS row, each left to right."""
@@ -91,7 +111,8 @@ def devices(recipe):
         if row is None:
             continue
         for index, gate in enumerate(row.gates):
-            found.append(Device(kind, index, gate, row.nets[index], row.nets[index + 1], row.gate_width(index)))
+            if gate is not None:
+                found.append(Device(kind, index, gate, row.nets[index], row.nets[index + 1], row.gate_width(index)))
     return found
 
 

@@ -172,8 +172,63 @@ def test_every_gate_stands_where_its_recipe_puts_it():
         channels = layer_region(cell, "GatPoly") & layer_region(cell, "Activ")
         gates = sorted((polygon.bbox().left, polygon.bbox().bottom) for polygon in channels.each())
         rows = ((recipe.nmos, t.NMOS_BOTTOM), (recipe.pmos, t.PMOS_BOTTOM))
-        assert gates == sorted((recipe.gate(index), bottom) for row, bottom in rows
-                               for index in range(len(row.gates))), name
+        assert gates == sorted((recipe.finger(row, index), bottom) for row, bottom in rows
+                               for index, gate in enumerate(row.gates) if gate is not None), name
+
+
+# --------------------------------------------------------------
+#  Cut rows and placed rows
+# --------------------------------------------------------------
+
+def nand2_with(nmos=None, pmos=None):
+    plain = RECIPES["lugs_nand2_1"]
+    wires = [wire for wire in plain.wires if wire[0] != "Y"] + [("Y", [(plain.column(2), "N"),
+                                                                        (plain.column(2), "P")])]
+    return dataclasses.replace(plain, sites=8, nmos=nmos or plain.nmos, pmos=pmos or plain.pmos, wires=wires)
+
+
+def row_boxes(cell, bottom):
+    return sorted(box for box in boxes(cell, "Activ") if box[1] == bottom)
+
+
+def test_a_cut_row_is_drawn_as_two_pieces_act_b_apart(monkeypatch):
+    recipe = nand2_with(nmos=Row(760, ["VSS", "n1", "n2", "Y"], ["B", None, "A"]))
+    monkeypatch.setitem(recipes.RECIPES, "lugs_nand2_1", recipe)
+    cell = generate.build(["lugs_nand2_1"])["lugs_nand2_1"]
+    left, right = row_boxes(cell, t.NMOS_BOTTOM)
+    assert left[0] == recipe.start and right[2] == recipe.end(3)
+    assert right[0] - left[2] == nm("Act.b")
+    channels = layer_region(cell, "GatPoly") & layer_region(cell, "Activ")
+    assert sorted(box.left for box in (polygon.bbox() for polygon in channels.each())
+                  if box.bottom == t.NMOS_BOTTOM) == [recipe.gate(0), recipe.gate(2)]
+    contacts = [box for box in boxes(cell, "Cont") if box[3] <= t.NMOS_CONTACT_TOP]
+    assert {(box[0] + box[2]) // 2 for box in contacts} >= {recipe.column(1), recipe.column(2)}
+
+
+def test_a_placed_row_holds_a_skipped_column_in_the_net_left_of_it(monkeypatch):
+    recipe = nand2_with(pmos=Row(960, ["VDD", "Y", "VDD"], ["B", "A"], place=(0, 2, 3)))
+    monkeypatch.setitem(recipes.RECIPES, "lugs_nand2_1", recipe)
+    cell = generate.build(["lugs_nand2_1"])["lugs_nand2_1"]
+    assert row_boxes(cell, t.PMOS_BOTTOM) == [(recipe.start, t.PMOS_BOTTOM, recipe.end(3), t.PMOS_BOTTOM + 960)]
+    channels = layer_region(cell, "GatPoly") & layer_region(cell, "Activ")
+    assert sorted(box.left for box in (polygon.bbox() for polygon in channels.each())
+                  if box.bottom == t.PMOS_BOTTOM) == [recipe.gate(1), recipe.gate(2)]
+    assert recipe.site(recipe.pmos, 1) == recipe.column(2)
+
+
+@pytest.mark.parametrize("row, message", [
+    (Row(760, ["VSS", "n1", "Y"], [None, "A"]), "cuts its diffusion at gate 0"),
+    (Row(760, ["VSS", "n1", "Y"], ["B", None]), "cuts its diffusion at gate 1"),
+    (Row(760, ["VSS", "n1", "n2", "n3", "Y"], ["B", None, None, "A"]), "cuts its diffusion at gate 1"),
+    (Row(760, ["VSS", "n1", "n2", "Y"], ["B", None, "A"], place=(0, 1, 3, 4)), "cuts its diffusion at gate 1"),
+    (Row(760, ["VSS", "n1", "Y"], ["B", "A"], place=(0, 2, 2)), "which must rise from 0"),
+    (Row(760, ["VSS", "n1", "Y"], ["B", "A"], place=(1, 2, 3)), "which must rise from 0"),
+    (Row(760, ["VSS", "n1", "Y"], ["B", "A"], place=(0, 1)), "which must rise from 0"),
+])
+def test_a_cut_or_placement_that_cannot_be_drawn_fails(monkeypatch, row, message):
+    monkeypatch.setitem(recipes.RECIPES, "lugs_nand2_1", nand2_with(nmos=row))
+    with pytest.raises(generate.RecipeError, match=message):
+        generate.build(["lugs_nand2_1"])
 
 
 def test_a_finger_pad_stands_where_its_row_puts_it():

@@ -254,7 +254,7 @@ def draw_row(drawing, recipe, row, kind):
             if kind == "nmos":
                 column_lo = max(lo, row.cap[index])
             else:
-                column_hi = min(hi, row.cap[index])
+                column_lo, column_hi = y0 + nm("Cnt.c"), min(hi, row.cap[index])
         stack = contact_stack(column_lo, column_hi)
         if (kind == "nmos" and net == "VDD") or (kind == "pmos" and net == "VSS"):
             raise RecipeError(f"{name}: {net} in the {kind} row")

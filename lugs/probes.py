@@ -25,11 +25,14 @@ MARGIN       = 3000
 
 # Context shapes that no table entry sizes. SOURCE_DRAIN is the
 # kit's Act.c and NWELL_BLOCK is above its NW.a. WIRE_BLOCK stays
-# at 0.3 um, so that the wide-line space M1.e does not apply.
+# at 0.3 um, so that the wide-line space M1.e does not apply, and
+# the M1.e probe runs a WIDE_WIRE line beside it for WIDE_RUN.
 BLOCK        = 500
 NWELL_BLOCK  = 1000
 BAR_LENGTH   = 1000
 WIRE_BLOCK   = 300
+WIDE_WIRE    = 500
+WIDE_RUN     = 2000
 WELL_MARGIN  = 500
 GATE_WIDTH   = 500
 SOURCE_DRAIN = 230
@@ -240,6 +243,9 @@ SPECS = {
                                      second_box=centred(WIRE_BLOCK, BAR_LENGTH))),
     "M1.c1":  (endcap,          dict(outer="Metal1")),
     "M1.d":   (area,            dict(layer="Metal1")),
+    "M1.e":   (space,           dict(first=plain("Metal1"), second=plain("Metal1"),
+                                     first_box=centred(WIDE_WIRE, WIDE_RUN),
+                                     second_box=centred(WIRE_BLOCK, WIDE_RUN))),
 }
 
 

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 from lugs.rules import GRID_UM, nm
 from lugs.template import (COLUMN_END, COLUMN_PITCH, GATE_LENGTH, GATE_OFFSET, JOG_HIGH, JOG_LOW, NMOS_JOG,
-                           NMOS_JOG_LIFT, PAD_INNER, PAD_POLY, PMOS_CAP, PMOS_JOG, PMOS_JOG_LIFT, PMOS_LANE,
-                           WIRE, WIRE_SPACE, metal1_track, metal2_track)
+                           NMOS_JOG_LIFT, OUTER_LANE, PAD_INNER, PAD_POLY, PMOS_CAP, PMOS_JOG, PMOS_JOG_LIFT,
+                           PMOS_LANE, WIRE, WIRE_SPACE, metal1_track, metal2_track)
 
 GRID = round(GRID_UM * 1000)
 
@@ -361,62 +361,69 @@ def buffer_2():
 #  lugs_mux2_1
 # --------------------------------------------------------------
 # The select inverter drives Sb from the left end, and the output
-# inverter reads nx at the right end. Gates 1 and 4 take Sb in one
-# row and S in the other, so S and Sb each cross the nx column:
-# two Metal1 lanes run over the PMOS row, above the nx column that
-# is capped at two contacts, S inside and Sb outside.
+# inverter reads nx at the right end. The consensus NMOS on A1
+# between n1 and VSS holds nx low when A0 and A1 are both high,
+# whatever Sb does, so an Sb strike in that state is masked. n1
+# then has three devices, so the NMOS row is cut after the
+# consensus device and n1 takes two contact columns, joined over
+# the lifted VSS column between them. The PMOS VDD column spans
+# the cut and the consensus device, so the rows line up again at
+# the A0 gate.
 #
-# The lower A0 strap, nx, A1 and the S riser stand on Metal2
-# tracks 4 to 7, and the two stretched bare columns make room for
-# them and for the ends of the two lanes.
+# Three nets cross from the left end to the right over the PMOS
+# row, nested so that no two meet: A1 from the consensus gate on
+# the inner lane, S on the middle one and Sb on the outer one.
 
 def mux2():
-    nx, x = metal2_track(5), metal2_track(10)
-    first = nx - COLUMN_PITCH - 4 * CLEAR
-    recipe = Recipe("lugs_mux2_1", sites=12, start=first - COLUMN_END,
-                    space={2: 4 * CLEAR - 2 * COLUMN_PITCH, 4: x - nx - 3 * COLUMN_PITCH},
+    recipe = Recipe("lugs_mux2_1", sites=14, start=metal2_track(1) - COLUMN_END,
+                    space={1: 140, 2: 200, 6: 620, 7: 240},
                     inputs=("A0", "A1", "S"), outputs=("X",), nodes={"X": "high", "nx": "low"},
                     logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
                            ("or", "X", "pick0", "pick1")],
                     sizing="output inverter Wn 0.74 and Wp 1.12 um, the kit mux2's; select inverter Wn 0.64 and "
-                           "Wp 0.84 um, complex gate Wn 0.64 um and Wp 1.12 um at VDD and 1.0 um at nx, the least "
-                           "energy per cycle of its sizing search that meets its study rows at both corners")
-    c0, c1, c3, c6 = (recipe.column(index) for index in (0, 1, 3, 6))
+                           "Wp 0.84 um; complex gate Wn 0.64 um, Wp 1.28 um on S and 1.2 um on Sb at VDD and 1.0 um "
+                           "at nx; consensus NMOS Wn 0.64 um; the least energy per cycle of its sizing search that "
+                           "meets its study rows at both corners")
+    column = recipe.column
+    inner, middle, outer = PMOS_LANE, PMOS_LANE + CLEAR, OUTER_LANE
 
-    # Left end: S pad of the NMOS inverter, Sb pad beside it, and
-    # the lane ends one clear step apart right of the VDD column.
-    s_nmos = c0 + CLEAR
+    # Left end: the S and Sb pads of the NMOS row, the lane ends one
+    # clear step apart right of the VDD column, and the consensus pad.
+    s_nmos = column(0) + CLEAR
     sb_nmos = s_nmos + PAD_PITCH
-    sb_left = c1 + CLEAR
+    sb_left = column(1) + CLEAR
     s_left = sb_left + CLEAR
-    a0_nmos, a0_pmos = metal2_track(4), s_left + CLEAR
+    consensus = max(recipe.gate(2) + GATE_LENGTH // 2, sb_nmos + PAD_PITCH)
 
-    # Right: the S riser and the Sb pad, then the nx pads one pad
-    # step past gate 4.
-    a1, s = metal2_track(6), metal2_track(7)
+    # Right: the A0 pads one poly space past the PMOS S gate, the A1
+    # strap, the S riser and the Sb pad, and the nx pads one poly
+    # space past gate 6.
+    a0 = recipe.gate(3) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
+    a1, s = metal2_track(8), metal2_track(9)
     sb_right = s + CLEAR
-    nx_pads = recipe.gate(4) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
-    outer = PMOS_LANE + CLEAR
+    nx_pads = recipe.gate(6) + GATE_LENGTH + nm("Gat.b") + PAD_POLY // 2
 
-    recipe.nmos = Row(640,  ["Sb", "VSS", "n1", "nx", "n3", "VSS", "X"], ["S", "Sb", "A0", "A1", "S", "nx"],
-                      bare=("n1", "n3"), lift={1: NMOS_JOG_LIFT, 5: NMOS_JOG_LIFT},
-                      pads={0: s_nmos, 1: sb_nmos, 2: a0_nmos, 3: a1, 4: s, 5: nx_pads}, widths={5: 740})
+    recipe.nmos = Row(640,  ["Sb", "VSS", "n1", "VSS", "n1", "nx", "n3", "VSS", "X"],
+                      ["S", "Sb", "A1", None, "A0", "A1", "S", "nx"],
+                      bare=("n3",), lift={1: NMOS_JOG_LIFT, 3: NMOS_JOG_LIFT, 7: NMOS_JOG_LIFT},
+                      pads={0: s_nmos, 1: sb_nmos, 2: consensus, 4: a0, 5: a1, 6: s, 7: nx_pads}, widths={7: 740})
     recipe.pmos = Row(1120, ["Sb", "VDD", "p4", "nx", "p5", "VDD", "X"], ["S", "S", "A0", "A1", "Sb", "nx"],
-                      bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
-                      pads={0: sb_left, 1: sb_left, 2: a0_pmos, 3: a1, 4: sb_right, 5: nx_pads},
-                      widths={0: 840, 2: 1000, 3: 1000})
+                      place=(0, 1, 4, 5, 6, 7, 8), bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
+                      pads={0: s_left, 1: s_left, 2: a0, 3: a1, 4: sb_right, 5: nx_pads},
+                      widths={0: 840, 1: 1280, 2: 1000, 3: 1000, 4: 1200})
+    c0, c2, c4, c5, c8 = (column(index) for index in (0, 2, 4, 5, 8))
     recipe.wires = [("Sb", [(c0, "N"), (c0, "P")]),
                     ("Sb", [(c0, NMOS_JOG), (sb_nmos, NMOS_JOG), (sb_nmos, "npad")]),
                     ("Sb", [(c0, PMOS_JOG), (sb_left, PMOS_JOG), (sb_left, outer), (sb_right, outer),
                             (sb_right, "ppad")]),
-                    ("S",  [(s_nmos, "npad"), (s_nmos, JOG_HIGH), (s_left, JOG_HIGH), (s_left, PMOS_LANE),
-                            (s, PMOS_LANE), (s, "npad")]),
-                    ("S",  [(sb_left, "ppad"), (s_left, "ppad")]),
-                    ("A0", [(a0_nmos, "npad"), (a0_nmos, JOG_LOW), (a0_pmos, JOG_LOW), (a0_pmos, "ppad")]),
-                    strap("A1", 6),
-                    ("nx", [(c3, "N"), (c3, "P")]),
-                    ("nx", [(c3, NMOS_JOG), (nx_pads, NMOS_JOG), (nx_pads, "npad"), (nx_pads, "ppad")]),
-                    ("X",  [(c6, "N"), (c6, "P")])]
+                    ("S",  [(s_nmos, "npad"), (s_nmos, JOG_HIGH), (s_left, JOG_HIGH), (s_left, middle),
+                            (s, middle), (s, "npad")]),
+                    ("A1", [(consensus, "npad"), (consensus, inner), (a1, inner), (a1, "npad")]),
+                    ("n1", [(c2, NMOS_JOG), (c4, NMOS_JOG)]),
+                    strap("A0", 6, a0),
+                    ("nx", [(c5, "N"), (c5, "P")]),
+                    ("nx", [(c5, NMOS_JOG), (nx_pads, NMOS_JOG), (nx_pads, "npad"), (nx_pads, "ppad")]),
+                    ("X",  [(c8, "N"), (c8, "P")])]
     return recipe
 
 

@@ -73,6 +73,7 @@ TABLE = (
     Rule("M1.b",    0.18,  "space",     ("Metal1",),             "5.16",  "M1_b"),
     Rule("M1.c1",   0.05,  "enclosure", ("Metal1", "Cont"),      "5.16",  "M1_c1"),
     Rule("M1.d",    0.09,  "area",      ("Metal1",),             "5.16",  "M1_d"),
+    Rule("M1.e",    0.22,  "space",     ("Metal1",),             "5.16",  "M1_e"),
 )
 
 

@@ -125,10 +125,13 @@ PMOS_JOG_LIFT       = PMOS_JOG + WIRE // 2 + WIRE_SPACE + nm("M1.c1")
 NMOS_JOG            = NMOS_PAD_MID - WIRE_END - WIRE_SPACE - WIRE // 2
 NMOS_JOG_LIFT       = NMOS_JOG - WIRE // 2 - WIRE_SPACE - nm("M1.c1")
 
-# A PMOS column capped at two contacts above its pad band leaves
-# room for Metal1 lanes over it, below the VDD rail.
-PMOS_CAP            = PMOS_CONTACT_BOTTOM + 2 * CONTACT + CONTACT_SPACE
+# A PMOS column capped at two contacts at the foot of its finger
+# leaves room for three Metal1 lanes over it. The third lane keeps
+# M1.e from the wide VDD rail only when the contacts start below
+# PMOS_CONTACT_BOTTOM, so a capped column must have no pad under it.
+PMOS_CAP            = PMOS_BOTTOM + nm("Cnt.c") + 2 * CONTACT + CONTACT_SPACE
 PMOS_LANE           = PMOS_CAP + nm("M1.c1") + WIRE_SPACE + WIRE // 2
+OUTER_LANE          = HEIGHT - RAIL_WIDTH // 2 - nm("M1.e") - WIRE // 2
 
 # --------------------------------------------------------------
 #  Bands across the width

@@ -236,7 +236,7 @@ def test_a_finger_pad_stands_where_its_row_puts_it():
     cell = generate.build(["lugs_mux2_1"])["lugs_mux2_1"]
     contacts = boxes(cell, "Cont")
     for row, pad in ((recipe.nmos, t.NMOS_PAD), (recipe.pmos, t.PMOS_PAD)):
-        assert row.pads and set(row.pads) == set(range(len(row.gates)))
+        assert row.pads and set(row.pads) == {index for index, gate in enumerate(row.gates) if gate is not None}
         found = [(x0 + x1) // 2 for x0, y0, x1, y1 in contacts if (y0, y1) == pad]
         assert found == sorted(set(row.pads.values()))
 
@@ -257,10 +257,11 @@ def test_a_capped_column_keeps_two_contacts_under_its_cap():
     recipe = RECIPES["lugs_mux2_1"]
     cell = generate.build(["lugs_mux2_1"])["lugs_mux2_1"]
     for index, cap in recipe.pmos.cap.items():
-        x = recipe.column(index)
+        x = recipe.site(recipe.pmos, index)
         stack = [(y0, y1) for x0, y0, x1, y1 in boxes(cell, "Cont")
                  if (x0 + x1) // 2 == x and t.PMOS_PAD[1] < y0 and y1 < t.VDD_STRIP]
-        assert len(stack) == 2 and stack[0][0] == t.PMOS_CONTACT_BOTTOM and stack[-1][1] <= cap
+        assert len(stack) == 2 and stack[0][0] == t.PMOS_BOTTOM + nm("Cnt.c") and stack[-1][1] <= cap
+        assert cap + nm("M1.c1") + t.WIRE_SPACE + t.WIRE // 2 == t.PMOS_LANE
 
 
 # --------------------------------------------------------------

@@ -115,6 +115,7 @@ MEASURES = {
     "Cnt.f":  contact_to_poly,
     "M1.a":   width("Metal1"),
     "M1.b":   gap("Metal1", "Metal1"),
+    "M1.e":   gap("Metal1", "Metal1"),
     "M1.c1":  metal_endcap,
 }
 

@@ -196,23 +196,24 @@ def read_cdl(cell):
 
 def test_each_plan_point_has_every_gate_of_its_parameters():
     plan = sizing.PLANS["lugs_mux2_1"]
-    spec = sizing.spec_of(plan, (640, 840, 740, 1280, 1080))
-    assert spec == {"nmos.0": 640, "pmos.0": 840, "nmos.1": 740, "nmos.2": 740, "nmos.3": 740, "nmos.4": 740,
-                    "pmos.1": 1280, "pmos.4": 1280, "pmos.2": 1080, "pmos.3": 1080}
+    spec = sizing.spec_of(plan, (640, 840, 740, 1280, 1200, 1080))
+    assert spec == {"nmos.0": 640, "pmos.0": 840, "nmos.1": 740, "nmos.4": 740, "nmos.5": 740, "nmos.6": 740,
+                    "pmos.1": 1280, "pmos.4": 1200, "pmos.2": 1080, "pmos.3": 1080}
     assert sizing.spec_text({"nmos": 640, "pmos.1": 1000}) == "nmos=640,pmos.1=1000"
     assert sizing.label({"nmos": 640, "pmos.1": 1000}) == "nmos640_pmos11000"
 
 
 def test_the_variant_schematic_carries_each_gate_width():
-    spec = sizing.spec_of(sizing.PLANS["lugs_mux2_1"], (640, 840, 640, 1280, 1080))
+    spec = sizing.spec_of(sizing.PLANS["lugs_mux2_1"], (640, 840, 640, 1280, 1200, 1080))
     text = sizing.variant_schematic(read_cdl("lugs_mux2_1"), RECIPES["lugs_mux2_1"], spec)
     assert "MN0 Sb S VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
     assert "MP0 Sb S VDD vnw sg13_lv_pmos w=0.84u l=0.13u ng=1" in text
     assert "MN2 nx A0 n1 vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
     assert "MP1 p4 S VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1" in text
     assert "MP2 nx A0 p4 vnw sg13_lv_pmos w=1.08u l=0.13u ng=1" in text
-    assert "MP4 p5 Sb VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1" in text
+    assert "MP4 p5 Sb VDD vnw sg13_lv_pmos w=1.2u l=0.13u ng=1" in text
     assert "MN5 X nx VSS vpw sg13_lv_nmos w=0.74u l=0.13u ng=1" in text
+    assert "MN6 n1 A1 VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1" in text
     assert "MP5 X nx VDD vnw sg13_lv_pmos w=1.12u l=0.13u ng=1" in text
 
 

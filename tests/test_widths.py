@@ -243,8 +243,8 @@ def test_each_channel_has_its_own_width(variants, name):
     found = sorted((box.left, box.bottom, box.width(), box.height()) for box in (p.bbox() for p in channels.each()))
     bottom = {"nmos": t.NMOS_BOTTOM, "pmos": t.PMOS_BOTTOM}
     assert all(polygon.is_box() for polygon in channels.each())
-    assert found == sorted((recipe.gate(device.index), bottom[device.kind], t.GATE_LENGTH, device.width)
-                           for device in recipes.devices(recipe))
+    assert found == sorted((recipe.finger(getattr(recipe, device.kind), device.index), bottom[device.kind],
+                            t.GATE_LENGTH, device.width) for device in recipes.devices(recipe))
 
 
 @pytest.mark.parametrize("name", VARIANTS)
@@ -252,12 +252,17 @@ def test_each_step_sits_gat_d_from_the_nearest_gate(variants, name):
     recipe = variant(name, VARIANTS[name])
     activ = layer_region(variants[name], "Activ")
     devices = activ.interacting(activ & layer_region(variants[name], "GatPoly"))
-    ends = {recipe.start, recipe.end(len(recipe.nmos.nets) - 1), recipe.end(len(recipe.pmos.nets) - 1)}
+    rows = (recipe.nmos, recipe.pmos)
+    ends = set()
+    for row in rows:
+        cuts = [index for index, gate in enumerate(row.gates) if gate is None]
+        for first, last in zip([0] + [cut + 1 for cut in cuts], cuts + [len(row.gates)]):
+            ends |= {recipe.begin(row.at(first)), recipe.end(row.at(last))}
     steps = [edge.p1.x for edge in devices.edges().each() if edge.dx() == 0 and edge.p1.x not in ends]
 
-    gates = [recipe.gate(index) for index in range(len(recipe.nmos.gates))]
-    unequal = [(row, index) for row in (recipe.nmos, recipe.pmos) for index in range(len(row.gates) - 1)
-               if row.gate_width(index) != row.gate_width(index + 1)]
+    gates = [recipe.finger(row, index) for row in rows for index, gate in enumerate(row.gates) if gate is not None]
+    unequal = [(row, index) for row in rows for index in range(len(row.gates) - 1)
+               if None not in row.gates[index:index + 2] and row.gate_width(index) != row.gate_width(index + 1)]
     assert len(steps) == len(unequal) > 0
     for x in steps:
         assert min(min(abs(x - gate), abs(x - gate - t.GATE_LENGTH)) for gate in gates) == nm("Gat.d"), x

@@ -80,10 +80,11 @@ PLANS = {
     ),
     "lugs_mux2_1": (
         Parameter("Wn select", ("nmos.0",), (640,)),
-        Parameter("Wp select", ("pmos.0",), (840, 1120)),
-        Parameter("Wn inner", ("nmos.1", "nmos.2", "nmos.3", "nmos.4"), (640, 740)),
-        Parameter("Wp at VDD", ("pmos.1", "pmos.4"), (1000, 1120, 1280)),
-        Parameter("Wp at nx", ("pmos.2", "pmos.3"), (840, 1000, 1120)),
+        Parameter("Wp select", ("pmos.0",), (840,)),
+        Parameter("Wn inner", ("nmos.1", "nmos.4", "nmos.5", "nmos.6"), (640,)),
+        Parameter("Wp S at VDD", ("pmos.1",), (1200, 1280, 1360)),
+        Parameter("Wp Sb at VDD", ("pmos.4",), (1120, 1200, 1280)),
+        Parameter("Wp at nx", ("pmos.2", "pmos.3"), (1000,)),
     ),
 }
 

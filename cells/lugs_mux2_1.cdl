@@ -15,7 +15,7 @@ MN4 n3 S VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1
 MN5 X nx VSS vpw sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN6 n1 A1 VSS vpw sg13_lv_nmos w=0.64u l=0.13u ng=1
 MP0 Sb S VDD vnw sg13_lv_pmos w=0.84u l=0.13u ng=1
-MP1 p4 S VDD vnw sg13_lv_pmos w=1.28u l=0.13u ng=1
+MP1 p4 S VDD vnw sg13_lv_pmos w=1.36u l=0.13u ng=1
 MP2 nx A0 p4 vnw sg13_lv_pmos w=1u l=0.13u ng=1
 MP3 nx A1 p5 vnw sg13_lv_pmos w=1u l=0.13u ng=1
 MP4 p5 Sb VDD vnw sg13_lv_pmos w=1.2u l=0.13u ng=1

@@ -336,9 +336,9 @@ Their state is given in the following table.
        masked and never upsets, a masked one that upsets at 6 fC, and a
        forced operating point that ngspice cannot solve, and judges
        outputs just inside and just past 10 % of their rail. signoff's
-       qcrit_misses rows of every logic cell at both corners. The row of
-       lugs_mux2_1 stands in signoff/pending, with its one strike that is
-       not masked and never upsets, and so does the flip-flop's.
+       qcrit_misses rows of every logic cell at both corners, which
+       lugs_mux2_1 meets with its consensus NMOS (hardening study,
+       section 2). The flip-flop's row stands in signoff/pending.
    * - DR-21
      - The flip-flop study at three builds, two corners and the shared
        strike takes about 30 minutes on 2 cores, against 6 minutes planned

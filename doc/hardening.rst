@@ -148,29 +148,32 @@ an output level that is not printed, fails the bench.
 lugs_mux2_1 is the cell with masked node-states. Its select inverter
 drives Sb, and Sb is struck once in each of the eight input states. With
 the inputs taken in the order A0, A1, S, six of these strikes give no
-upset up to 1000 fC. Five of them are masked, the n-strikes in states 000
-and 010 and the p-strikes in states 001, 011 and 111. The n-strike in
-state 110 is not masked, so it counts in qcrit_misses. Its select gate
-pulls nx up through (S and A0) or (Sb and A1), as sg13g2_mux2_1 does,
-which is right only while Sb is the inverse of S. With Sb forced to 0 and
-S at 0 neither network conducts, nx is held only by the leakage of the
-off devices, and the operating point leaves it high, so X falls. A strike
-holds nx for the few hundred picoseconds that Sb stays low, so it does
-not upset. In state 001 nx floats as well, and leakage leaves it on the
-side that keeps X. sg13g2_mux2_1 has the same six strikes without an
-upset, and its forced operating points mark the same five masked and the
-same state 110 not masked, at both corners.
+upset up to 1000 fC, the n-strikes in states 000, 010 and 110 and the
+p-strikes in states 001, 011 and 111. In each of them A0 equals A1, so the
+level of Sb cannot change X, and all six are masked.
 
-A select gate whose pull-up is the dual of its pull-down, (A0 or Sb) in
-series with (A1 or S), drives nx whatever level a strike leaves on Sb.
-It was drawn at commit 6044f54 and studied there with ``signoff run
-signoff/lugs.toml --only spec``. It has no miss, and its Sb strike in state
-110 upsets at 32.5 fC at typ_1p20V_25C and 28.2 fC at slow_1p08V_125C. Its
-middle node swings on the A0 arc. Its sizing search at commit 8709b5e was
-stopped after 12 of its 48 points, and at those 12 widths the energy ratio
-was 1.20 to 1.25 and the slow-corner leakage ratio 1.108 to 1.170, over the
-rows of 1.15 and 1.10. lugs_mux2_1 therefore keeps the
-kit's form, and its one miss stands in signoff/pending.
+The kit's select gate pulls nx down through (Sb and A0) or (S and A1),
+which is right only while Sb is the inverse of S. In sg13g2_mux2_1, with Sb
+forced to 0 in state 110, neither network conducts, nx is held only by the
+leakage of the off devices, and the operating point leaves it high, so X
+falls. A strike holds nx for the few hundred picoseconds that Sb stays low,
+so it does not upset, and the kit cell keeps that node-state as its one
+miss, with the other five masked, at both corners. lugs_mux2_1 adds the
+consensus term (A0 and A1) to the pull-down, one NMOS on A1 between n1 and
+VSS. The function is unchanged, and nx is held low in state 110 whatever
+the level of Sb. In state 001 nx floats as in the kit cell, and leakage
+leaves it on the side that keeps X, so that strike is masked too.
+
+The consensus NMOS gives n1 a third device, so the NMOS row is cut after
+it and n1 takes two contact columns joined over a VSS column. A1 reaches
+the consensus gate over the PMOS row on a third Metal1 lane, and the cell
+grows from 12 to 14 sites. Two other forms were studied and left. A select
+gate whose pull-up is the dual of its pull-down, drawn at commit 6044f54,
+has no miss, but at the 12 of its 48 sizing points that ran (commit
+8709b5e) its energy ratio was 1.20 to 1.25 and its slow-corner leakage
+ratio 1.108 to 1.170. A pre-layout trial on the extracted netlist at
+commit bc4f243 put the consensus device on A0 between n3 and VSS instead,
+and its slow-corner energy ratio came out at 1.152.
 
 3 Critical charge
 =================
@@ -340,14 +343,14 @@ most 1.0.
      - 0.978, 0.975
      - met
    * - lugs_mux2_1
-     - select inverter Wn 0.64, Wp 0.84, complex gate Wn 0.64, Wp 1.12 at VDD and 1.00 at nx, output inverter
-       0.74 and 1.12
-     - 36
-     - 1.010, 1.004
-     - 1.126, 1.136
-     - 1.001, 1.004
-     - 1.114, 1.126
-     - missed
+     - select inverter Wn 0.64, Wp 0.84, complex gate Wn 0.64, Wp 1.36 on S and 1.2 on Sb at VDD and 1.0 at
+       nx, consensus Wn 0.64, output inverter 0.74 and 1.12
+     - 9
+     - 1.033, 1.013
+     - 0.897, 0.891
+     - 1.035, 1.032
+     - 1.072, 1.079
+     - met
 
 The critical charge decides each choice. In lugs_inv_1, lugs_nor2_1 and
 lugs_inv_4 the least critical charge is the n-diffusion strike on the high
@@ -363,13 +366,18 @@ lugs_nand2_1 the least is the p-diffusion strike on the low output,
 restored through the NMOS stack, so Wn rises to 0.76 um while Wp falls to
 0.96 um. lugs_inv_4 and lugs_oai21_1 met their failing rows, a critical
 charge 0.2 % short and a leakage 0.4 % over, with the smaller energy that
-the narrower devices bring. lugs_mux2_1 met its energy and leakage rows
-with the narrower select inverter and inner NMOS of the kit mux2 and a
-PMOS stack of 1.12 um at VDD and 1.0 um at nx, whose least critical
-charge, the n-strike on n1 in state 101, is restored through that stack.
-Every point of its search keeps the one Sb strike that is not masked and
-never upsets, so no point meets qcrit_misses_mux2_1 and the choice holds
-its other rows. Several choices meet the critical-charge row
+the narrower devices bring. lugs_mux2_1's search holds the
+select inverter, the inner NMOS and the PMOS at nx at the widths of its
+earlier search and varies the two PMOS at VDD. The energy row reads the
+slowest arc. A PMOS of 1.36 um on S speeds the S arc until the A1 arc is
+the slowest, 130.5 ps against 127.5 ps on its falling edge at
+typ_1p20V_25C, and the A1 arc's energy ratio is 0.897. The S arc itself
+spends 1.13 times the kit cell's energy per cycle, because Sb and its lane
+switch with it, and the row does not see that. The least critical charge,
+the n-strike on n3 in state 010, is restored through the same PMOS, so
+the narrower points miss the critical-charge row at slow_1p08V_125C. The
+chosen point lies at the top of the grid for that device.
+Several choices meet the critical-charge row
 with the least margin that the 0.2 % bracket of the search can show, which
 the table gives as 1.000.
 

@@ -381,7 +381,7 @@ def mux2():
                     logic=[("not", "Sb", "S"), ("and", "pick0", "A0", "Sb"), ("and", "pick1", "A1", "S"),
                            ("or", "X", "pick0", "pick1")],
                     sizing="output inverter Wn 0.74 and Wp 1.12 um, the kit mux2's; select inverter Wn 0.64 and "
-                           "Wp 0.84 um; complex gate Wn 0.64 um, Wp 1.28 um on S and 1.2 um on Sb at VDD and 1.0 um "
+                           "Wp 0.84 um; complex gate Wn 0.64 um, Wp 1.36 um on S and 1.2 um on Sb at VDD and 1.0 um "
                            "at nx; consensus NMOS Wn 0.64 um; the least energy per cycle of its sizing search that "
                            "meets its study rows at both corners")
     column = recipe.column
@@ -410,7 +410,7 @@ def mux2():
     recipe.pmos = Row(1120, ["Sb", "VDD", "p4", "nx", "p5", "VDD", "X"], ["S", "S", "A0", "A1", "Sb", "nx"],
                       place=(0, 1, 4, 5, 6, 7, 8), bare=("p4", "p5"), lift={1: PMOS_JOG_LIFT}, cap={3: PMOS_CAP},
                       pads={0: s_left, 1: s_left, 2: a0, 3: a1, 4: sb_right, 5: nx_pads},
-                      widths={0: 840, 1: 1280, 2: 1000, 3: 1000, 4: 1200})
+                      widths={0: 840, 1: 1360, 2: 1000, 3: 1000, 4: 1200})
     c0, c2, c4, c5, c8 = (column(index) for index in (0, 2, 4, 5, 8))
     recipe.wires = [("Sb", [(c0, "N"), (c0, "P")]),
                     ("Sb", [(c0, NMOS_JOG), (sb_nmos, NMOS_JOG), (sb_nmos, "npad")]),

@@ -26,7 +26,7 @@ The cells drawn so far are listed in the following table.
 | lugs_aoi21_1 | Y = !((A1 & A2) \| B)     | 6     |
 | lugs_nor2_1  | Y = !(A \| B)             | 5     |
 | lugs_oai21_1 | Y = !((A1 \| A2) & B1)    | 6     |
-| lugs_mux2_1  | X = S ? A1 : A0           | 12    |
+| lugs_mux2_1  | X = S ? A1 : A0           | 14    |
 | lugs_tie     | HI = 1, LO = 0            | 4     |
 | lugs_fill    | none, one site of solid tap | 1   |
 | lugs_fill_2  | none, rings with field GatPoly inside | 2 |

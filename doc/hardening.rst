@@ -493,6 +493,10 @@ build and the kit cell with the nominal constants, and signoff prints
 their ratio against the specification's stretch goal of 10. The figures
 of this section come from ``make well WORKERS=3``, which runs ``python3 -m
 lugs.study.well --workers 3``, at commit bf3f51e, at the typical corner.
+lugs_mux2_1 was redrawn with its consensus NMOS after that run, so its
+rows below are of the 12-site cell. The study bench of ``signoff run
+signoff/lugs.toml`` at commit b029122 gives the 14-site cell a
+well_lift_ratio of 1.050 at typ_1p20V_25C and 1.027 at slow_1p08V_125C.
 
 The ties of the NMOS of lugs_inv_1 with the nominal constants are given in
 the following table. The unringed build keeps the VSS rail strip alone, so

@@ -42,8 +42,14 @@ def cut_cell(built, tmp_path, name, layer, box):
 def test_every_built_cell_with_devices_has_closed_rings(built, name):
     verdict = rings.check_cell(str(built / f"{name}.gds"), name)
     assert verdict.passed, verdict.line()
-    assert "ptap encloses 1 NMOS Activ in 1 hole" in verdict.detail
-    assert "ntap encloses 1 PMOS Activ in 1 hole" in verdict.detail
+    recipe = RECIPES[name]
+    assert f"ptap encloses {pieces(recipe.nmos)} NMOS Activ in 1 hole" in verdict.detail
+    assert f"ntap encloses {pieces(recipe.pmos)} PMOS Activ in 1 hole" in verdict.detail
+
+
+# A row cut at a gate is drawn as one Activ piece more
+def pieces(row):
+    return 1 + row.gates.count(None)
 
 
 def test_solid_fill_is_held_to_one_tap_piece_a_band(built):
@@ -110,8 +116,11 @@ def test_rows_of_every_cell_drawn_mirrored_and_flipped_pass(built, tmp_path):
     ringed = [recipe for recipe in RECIPES.values() if not recipe.solid]
     nmos = 2 * 2 * sum(1 for recipe in ringed if recipe.nmos or recipe.diode)
     pmos = 2 * 2 * sum(1 for recipe in ringed if recipe.pmos)
-    assert f"ptap encloses {nmos} NMOS Activ and {4 * len(ringed) - nmos} empty interiors" in verdict.detail
-    assert f"ntap encloses {pmos} PMOS Activ and {4 * len(ringed) - pmos} empty interiors" in verdict.detail
+    nmos_activ = 2 * 2 * sum(pieces(recipe.nmos) if recipe.nmos else 1 for recipe in ringed
+                             if recipe.nmos or recipe.diode)
+    pmos_activ = 2 * 2 * sum(pieces(recipe.pmos) for recipe in ringed if recipe.pmos)
+    assert f"ptap encloses {nmos_activ} NMOS Activ and {4 * len(ringed) - nmos} empty interiors" in verdict.detail
+    assert f"ntap encloses {pmos_activ} PMOS Activ and {4 * len(ringed) - pmos} empty interiors" in verdict.detail
     assert f"{2 * len(RECIPES)} row pairs of 2 x {2 * len(RECIPES)} cells" in verdict.detail
 
 

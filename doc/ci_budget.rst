@@ -354,3 +354,27 @@ study.
 An earlier run of the same kind at commit 4e517c8, before the sizing
 searches, took 2283 s. Its unit tests took 559 s and its signoff step
 1178 s.
+
+A run of the same kind at commit 9a7a06c, with lugs_mux2_1 redrawn with
+its consensus NMOS, took 2665 s and ended in SIGNOFF OPEN with exit 0. Its
+steps are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - step
+     - measured
+   * - install
+     - 3 s
+   * - cells, extraction, unringed builds
+     - 45 s (7 s, 9 s and 29 s)
+   * - characterisation, 2 corners
+     - 300 s (142 s and 158 s)
+   * - block, antenna run, gate-level simulation
+     - 214 s (29 s, 20 s and 165 s)
+   * - unit tests
+     - 719 s
+   * - signoff run
+     - 1384 s, of which the spec check took 1171 s and the faults check
+       209 s

@@ -11,7 +11,7 @@ UNRINGED := lugs_inv_1 lugs_nand2_1 lugs_aoi21_1 lugs_nor2_1 lugs_oai21_1 lugs_i
             lugs_mux2_1
 KIT      = $(shell $(PYTHON) -c "from lugs.study.kit import KIT_CELLS; print(*KIT_CELLS.values())")
 
-.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners block routed antenna gatesim vectors probes signoff hardening well sizing test clean
+.PHONY: all setup cells gds geometry lef extract unringed lib verilog corners kitflop block routed antenna gatesim vectors probes signoff hardening well sizing test clean
 
 all: cells lib verilog unringed block signoff
 
@@ -63,6 +63,11 @@ verilog: lib
 # The fast corner goes to its own folder, outside the committed views.
 corners: extract
 	$(PYTHON) -m lugs.char --workers $(WORKERS) --corner fast_1p32V_m40C --out build/corners
+
+# The kit flip-flop goes through the flip-flop characteriser into
+# build/flop, with a scratch sign-off configuration for it there.
+kitflop: setup
+	$(PYTHON) -m lugs.char.kitflop --workers $(WORKERS)
 
 # --------------------------------------------------------------
 #  Routed block

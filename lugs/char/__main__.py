@@ -11,6 +11,7 @@ from lugs.char.cell import characterise
 from lugs.char.corners import CI_CORNERS, CORNERS
 from lugs.char.liberty import library
 from lugs.char.measure import MeasureError
+from lugs.char.sequential import characterise_flop
 from lugs.recipes import RECIPES
 
 # Every drawn cell, in the order of the recipes
@@ -51,11 +52,19 @@ def main(argv=None):
         print(f"char: no extracted netlist {', '.join(missing)}; run signoff extract first", file=sys.stderr)
         return 2
 
+    # A storage cell's recipe carries its flip-flop description.
+    flops = {name: getattr(RECIPES[name], "flop", None) for name in names}
+
     os.makedirs(args.out, exist_ok=True)
     for corner in corners:
         started = time.monotonic()
+        folder = os.path.join(args.work, corner.name)
         try:
-            results = characterise(names, corner, netlists, os.path.join(args.work, corner.name), args.workers)
+            results = characterise([name for name in names if not flops[name]], corner, netlists, folder,
+                                   args.workers)
+            for name in (name for name in names if flops[name]):
+                results[name] = characterise_flop(name, flops[name], corner, netlists[name],
+                                                  os.path.join(folder, name), args.workers)
         except MeasureError as error:
             print(f"char: {corner.name}: {error}", file=sys.stderr)
             return 1

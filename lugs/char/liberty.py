@@ -7,6 +7,7 @@ import re
 from lugs import template as t
 from lugs.char import logic
 from lugs.char.cell import SLEWS
+from lugs.char.sequential import CONSTRAINT_SLEWS
 from lugs.recipes import RECIPES
 
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -131,10 +132,143 @@ def cell_lines(result):
 
 def library(name, corner, results):
     lines = header(name, corner)
+    if any(is_flop(result) for result in results):
+        lines += flop_templates()
     for result in results:
-        lines += cell_lines(result)
+        lines += flop_lines(result) if is_flop(result) else cell_lines(result)
     lines += ["}", ""]
     return "\n".join(lines)
+
+
+# --------------------------------------------------------------
+#  Flip-flops
+# --------------------------------------------------------------
+
+def is_flop(result):
+    return getattr(result, "flop", None) is not None
+
+
+def flop_templates():
+    return ["  lu_table_template (constraint_4x4) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            "    index_1 (\"1, 2, 3, 4\");",
+            "    index_2 (\"1, 2, 3, 4\");",
+            "  }",
+            "  lu_table_template (pulse_4) {",
+            "    variable_1 : related_pin_transition;",
+            "    index_1 (\"1, 2, 3, 4\");",
+            "  }",
+            "  power_lut_template (energy_7) {",
+            "    variable_1 : input_transition_time;",
+            "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");",
+            "  }"]
+
+
+def constraint_table(kind, values, indent):
+    pad = " " * indent
+    slews = row(slew / NS for slew in CONSTRAINT_SLEWS)
+    lines = [f"{pad}{kind} (constraint_4x4) {{", f"{pad}  index_1 (\"{slews}\");", f"{pad}  index_2 (\"{slews}\");",
+             f"{pad}  values ( \\"]
+    for index, entries in enumerate(values):
+        end = ", \\" if index + 1 < len(values) else " \\"
+        lines.append(f"{pad}    \"{row(value / NS for value in entries)}\"{end}")
+    return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def line_table(kind, template, slews, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 (\"{row(slew / NS for slew in slews)}\");",
+            f"{pad}  values (\"{row(values)}\");", f"{pad}}}"]
+
+
+def flop_lines(result):
+    flop, name = result.flop, result.name
+    lines = [f"  cell ({name}) {{"]
+    if name in RECIPES:
+        recipe = RECIPES[name]
+        lines.append(f"    area : {number(recipe.sites * t.SITE_WIDTH * t.HEIGHT / 1e6)};")
+    else:
+        lines.append(f"    area : {number(result.area)};")
+    lines += [f"    cell_leakage_power : {number(sum(result.leakage) / len(result.leakage) / PW)};"]
+    for (inputs, bit), value in zip(result.states, result.leakage):
+        lines += ["    leakage_power () {", f"      value : {number(value / PW)};",
+                  f"      when : \"{flop.when(inputs, bit)}\";", "    }"]
+    lines += ["    ff (IQ, IQN) {", f"      next_state : \"{flop.data}\";", f"      clocked_on : \"{flop.clock}\";",
+              f"      clear : \"!{flop.clear}\";", "    }"]
+
+    # inputs
+    for pin in sorted(flop.inputs):
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == flop.clock:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number((rise + fall) / 2 / PF)};",
+                  f"      rise_capacitance : {number(rise / PF)};",
+                  f"      fall_capacitance : {number(fall / PF)};"]
+        if pin == flop.data:
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {", f"        related_pin : \"{flop.clock}\";",
+                          f"        timing_type : {kind}_rising;"]
+                lines += constraint_table("rise_constraint", result.constraints[(kind, True)], 8)
+                lines += constraint_table("fall_constraint", result.constraints[(kind, False)], 8)
+                lines.append("      }")
+        if pin == flop.clear:
+            for kind in ("recovery", "removal"):
+                lines += ["      timing () {", f"        related_pin : \"{flop.clock}\";",
+                          f"        timing_type : {kind}_rising;"]
+                lines += constraint_table("rise_constraint", result.constraints[(kind, True)], 8)
+                lines.append("      }")
+        pulses = [(rising, values) for (named, rising), values in sorted(result.pulses.items()) if named == pin]
+        if pulses:
+            lines += ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
+            for rising, values in sorted(pulses, reverse=True):
+                kind = "rise_constraint" if rising else "fall_constraint"
+                lines += line_table(kind, "pulse_4", CONSTRAINT_SLEWS, [value / NS for value in values], 8)
+            lines.append("      }")
+        if pin == flop.clock:
+            for bit in (True, False):
+                power = result.clock_power[bit]
+                state = {flop.data: bit, flop.clear: True}
+                lines += ["      internal_power () {", f"        when : \"{flop.when(state, bit)}\";"]
+                lines += line_table("rise_power", "energy_7", SLEWS, [value / PJ for value in power["rise"]], 8)
+                lines += line_table("fall_power", "energy_7", SLEWS, [value / PJ for value in power["fall"]], 8)
+                lines.append("      }")
+        lines.append("    }")
+
+    # outputs
+    arcs = {flop.q:   ((flop.clear, "clear", "positive_unate", "fall"),),
+            flop.q_n: ((flop.clear, "preset", "negative_unate", "rise"),)}
+    for output in sorted(flop.outputs):
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f"      function : \"{'IQ' if output == flop.q else 'IQN'}\";",
+                  f"      max_capacitance : {number(result.loads[-1] / PF)};"]
+        tables = result.tables[(output, flop.clock)]
+        lines += ["      timing () {", f"        related_pin : \"{flop.clock}\";",
+                  "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"cell_{edge}", "delay_7x7", result.loads, [e.delay / NS for e in tables[edge]], 8)
+            lines += table(f"{edge}_transition", "delay_7x7", result.loads, [e.slew / NS for e in tables[edge]], 8)
+        lines.append("      }")
+        for related, kind, sense, edge in arcs[output]:
+            rows = result.tables[(output, related)][edge]
+            lines += ["      timing () {", f"        related_pin : \"{related}\";",
+                      f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+            lines += table(f"cell_{edge}", "delay_7x7", result.loads, [e.delay / NS for e in rows], 8)
+            lines += table(f"{edge}_transition", "delay_7x7", result.loads, [e.slew / NS for e in rows], 8)
+            lines.append("      }")
+        lines += ["      internal_power () {", f"        related_pin : \"{flop.clock}\";"]
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", "energy_7x7", result.loads, [e.energy / PJ for e in tables[edge]], 8)
+        lines.append("      }")
+        for related, _, _, edge in arcs[output]:
+            rows = result.tables[(output, related)][edge]
+            lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
+            lines += table(f"{edge}_power", "energy_7x7", result.loads, [e.energy / PJ for e in rows], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
 
 
 # --------------------------------------------------------------
@@ -146,7 +280,9 @@ class LibertyError(ValueError):
 
 
 def read_delays(path):
-    """cell -> (output, pin) -> {"cell_rise": rows, "cell_fall": rows, "index_1": slews, "index_2": loads}."""
+    """cell -> (output, pin) -> {"cell_rise": rows, "cell_fall": rows, "index_1": slews, "index_2": loads}.
+
+    Flip-flops are left out; read_flop reads them."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -158,6 +294,8 @@ def read_delays(path):
         raise LibertyError(f"{path} holds no cell")
     for index, match in enumerate(cells):
         body = text[match.end(): cells[index + 1].start() if index + 1 < len(cells) else len(text)]
+        if re.search(r"^    ff \(", body, re.MULTILINE):
+            continue
         arcs = found.setdefault(match.group(1), {})
         for pin in re.finditer(r"^    pin \((\w+)\) \{$(.*?)^    \}$", body, re.MULTILINE | re.DOTALL):
             for timing in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)^      \}$", pin.group(2),
@@ -185,4 +323,64 @@ def read_delays(path):
                         if len(tables[axis]) != len(SLEWS):
                             raise LibertyError(f"{path}: {axis} of {match.group(1)} does not hold 7 values")
                 arcs[(pin.group(1), timing.group(1))] = tables
+    return found
+
+
+def cell_body(text, cell):
+    """Text between the braces of one cell group."""
+    start = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
+    if not start:
+        raise LibertyError(f"no cell {cell}")
+    depth, index = 1, start.end()
+    while depth and index < len(text):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    if depth:
+        raise LibertyError(f"cell {cell} is not closed")
+    return text[start.end():index - 1]
+
+
+def groups(text, kind):
+    """(argument, body) of each group of one kind at any depth, in file order."""
+    found = []
+    for match in re.finditer(rf"\b{kind}\s*\(([^)]*)\)\s*\{{", text):
+        depth, index = 1, match.end()
+        while depth and index < len(text):
+            depth += {"{": 1, "}": -1}.get(text[index], 0)
+            index += 1
+        found.append((match.group(1).strip().strip("\""), text[match.end():index - 1]))
+    return found
+
+
+def read_flop(path, cell):
+    """pin -> [(related pin, timing type, {table kind: rows})] of one flip-flop cell."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise LibertyError(f"Liberty {path} is missing") from None
+    try:
+        body = cell_body(text, cell)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    found = {}
+    for pin, block in groups(body, "pin"):
+        arcs = found.setdefault(pin, [])
+        for _, timing in groups(block, "timing"):
+            related = re.search(r"related_pin : \"(\w+)\";", timing)
+            kind = re.search(r"timing_type : (\w+);", timing)
+            if not related or not kind:
+                raise LibertyError(f"{path}: a timing group of {cell} {pin} has no related_pin or timing_type")
+            tables = {}
+            for name in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
+                for _, table_text in groups(timing, name):
+                    values = re.search(r"values \((.*?)\);", table_text, re.DOTALL)
+                    rows = re.findall(r"\"([^\"]*)\"", values.group(1)) if values else []
+                    try:
+                        tables[name] = [[float(value) for value in entry.split(",")] for entry in rows]
+                    except ValueError:
+                        raise LibertyError(f"{path}: unreadable {name} of {cell} {pin}") from None
+                    if not tables[name]:
+                        raise LibertyError(f"{path}: empty {name} of {cell} {pin}")
+            arcs.append((related.group(1), kind.group(1), tables))
     return found

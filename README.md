@@ -107,7 +107,12 @@ spacing checks on the built GDS, and writes the LEF with the antenna views of
 section 4. `make lib` characterises the extracted cells at the two CI
 corners into build/lib, `make verilog`
 writes the Verilog models with their specify delays, and `make corners` adds
-the fast corner in build/corners. `make block` builds the cells and their
+the fast corner in build/corners. Every timing arc is written without a
+`when` condition. At each grid point its delay, slew and internal power are
+those of the side state with the greatest delay. The other side states of
+lugs_aoi21_1 B, lugs_oai21_1 B1 and every input of lugs_mux2_1 are never
+slower than the table, so a hold (min-delay) check with these files does not
+see their earlier arrival. `make block` builds the cells and their
 Liberty and then synthesises, places and routes the SEC-DED block of block/,
 whose README gives the flow. `make antenna` routes the reach block of block/
 with and without antenna repair and runs the kit's antenna rules on both

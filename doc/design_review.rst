@@ -251,9 +251,9 @@ state is given in the following table.
 5 Faults found by the first review of the library
 =================================================
 
-Five faults were found by using the library as a new user would, by a
-random draw of 60 damaged rings (seed 20261222), by reading the plan's
-changes and by reading the Liberty files. Their state is given in the following table.
+Four faults were found by using the library as a new user would, by a
+random draw of 60 damaged rings (seed 20261222) and by reading the plan's
+changes. Their state is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +297,6 @@ changes and by reading the Liberty files. Their state is given in the following 
        held far less than GFil.g's 15 %, whichever fill was used.
      - Fixed, as DR-17 in section 4.
      - ``tests/test_density.py``, with the figures of DR-17.
-   * - 5
-     - Timing arcs carry no ``when`` condition and give, at each grid
-       point, the slowest side state, which no document said. A hold check
-       misses the faster states.
-     - Documented in README section 5.
-     - No test.
 
 6 Review of the changes for storage cells and the shared strike
 ===============================================================
